@@ -1,0 +1,20 @@
+Healm Gm drift over 20 us after READY
+.include harness.sp
+
+* fixed 0.2 V differential from just after RELEASE
+VINP inp_src 0 pwl(0 {vdd/2} {tpd+0.7u} {vdd/2} {tpd+0.71u} {vdd/2+0.1})
+VINN inn_src 0 pwl(0 {vdd/2} {tpd+0.7u} {vdd/2} {tpd+0.71u} {vdd/2-0.1})
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+save i(voutp) i(voutn) v(xdut.vf2)
+tran 5n 23.9u 3.4u
+let iout = i(voutp) - i(voutn)
+wrdata drift.dat iout
+meas tran vf2_start find v(xdut.vf2) at=3.5u
+meas tran vf2_end find v(xdut.vf2) at=23.8u
+.endc
+.end

@@ -1,0 +1,4 @@
+Healm whole circuit: wakes through the sequencer, tunes and transconducts
+.include harness.sp
+.include levels.sp
+.end

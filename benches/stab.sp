@@ -1,0 +1,46 @@
+Healm loop stability: conveyor, tuning and bias steps at 80 uS
+.param itun=20u
+.include harness.sp
+.param titun=3.9u itun_step=0.1
+.param tvref=6.5u vref_step=0.05
+
+* 20 mV differential step for the conveyor loops
+VINP inp_src 0 pwl(0 {vdd/2} 3.7u {vdd/2} 3.7001u {vdd/2+0.01})
+VINN inn_src 0 pwl(0 {vdd/2} 3.7u {vdd/2} 3.7001u {vdd/2-0.01})
+
+.control
+set num_threads=1
+save i(voutp) i(voutn) v(xdut.vf2) v(xdut.xbias.rtop)
+tran 1n 7.5u 3.5u
+let iout = i(voutp) - i(voutn)
+let ib = v(xdut.xbias.rtop)
+
+* overshoot beyond the final value, in either direction, as a share of the step
+meas tran c_init avg iout from=3.6u to=3.69u
+meas tran c_final avg iout from=3.78u to=3.85u
+meas tran c_max max iout from=3.7u to=3.85u
+meas tran c_min min iout from=3.7u to=3.85u
+let c_up = (c_max - c_final) / (c_final - c_init)
+let c_down = (c_min - c_final) / (c_final - c_init)
+let conveyor_overshoot_pct = 50 * (c_up + c_down + abs(c_up - c_down))
+print conveyor_overshoot_pct
+
+meas tran t_init avg v(xdut.vf2) from=3.8u to=3.89u
+meas tran t_final avg v(xdut.vf2) from=6.2u to=6.45u
+meas tran t_max max v(xdut.vf2) from=3.9u to=6.45u
+meas tran t_min min v(xdut.vf2) from=3.9u to=6.45u
+let t_up = (t_max - t_final) / (t_final - t_init)
+let t_down = (t_min - t_final) / (t_final - t_init)
+let tune_overshoot_pct = 50 * (t_up + t_down + abs(t_up - t_down))
+print tune_overshoot_pct
+
+meas tran b_init avg ib from=6.3u to=6.49u
+meas tran b_final avg ib from=7.3u to=7.5u
+meas tran b_max max ib from=6.5u to=7.5u
+meas tran b_min min ib from=6.5u to=7.5u
+let b_up = (b_max - b_final) / (b_final - b_init)
+let b_down = (b_min - b_final) / (b_final - b_init)
+let bias_overshoot_pct = 50 * (b_up + b_down + abs(b_up - b_down))
+print bias_overshoot_pct
+.endc
+.end
