@@ -1,0 +1,43 @@
+# Healm build, tests and sign-off
+
+SIGNOFF ?= signoff
+CONFIG := signoff/healm.toml
+
+.PHONY: all test demo signoff clean
+all: seq
+
+include $(sort $(wildcard mk/*.mk))
+
+# Unit tests of the scripts and the sequencer
+test: test-scripts test-logic
+
+# Whole-circuit wake-up and Gm at the typical corner
+demo: seq
+	$(SIGNOFF) sim $(CONFIG) func --corner tt
+
+signoff: seq
+	$(SIGNOFF) run $(CONFIG)
+
+clean:
+	rm -rf build
+
+# CPU time of every bench at tt, one run each (figures for doc/cpu.rst); make -j runs them together
+BENCHES := func gm bw thd wake drift ipd iact stab
+.PHONY: cpu-times $(BENCHES:%=cpu-%)
+cpu-times: $(BENCHES:%=cpu-%)
+	@cat $(BENCHES:%=build/cpu/%.txt)
+
+$(BENCHES:%=cpu-%): cpu-%: seq
+	mkdir -p build/cpu
+	/usr/bin/time -f "$* %U" -o build/cpu/$*.txt \
+		$(SIGNOFF) sim $(CONFIG) $* --corner tt --out build/cpu/$* > /dev/null
+
+# Headroom of every stack at READY at the three corners (figures for doc/headroom.rst)
+CORNERS := tt ss_cold ff_hot
+.PHONY: headroom $(CORNERS:%=headroom-%)
+headroom: $(CORNERS:%=headroom-%)
+
+$(CORNERS:%=headroom-%): headroom-%: seq
+	mkdir -p build/headroom
+	$(SIGNOFF) sim $(CONFIG) headroom --corner $* --out build/headroom/$* > build/headroom/$*.txt
+	head -1 build/headroom/$*.txt

@@ -1,0 +1,67 @@
+CPU time of the benches
+=======================
+
+Each figure is the user CPU time of ``signoff sim signoff/healm.toml BENCH --corner tt``,
+taken with ``make -j9 cpu-times`` (GNU time, children included) on the 8-core
+development machine, with the benches running side by side. Every run is one
+ngspice thread on the whole circuit, transistor sequencer included, with Gear
+integration at reltol 1e-4. ``signoff sim`` at tt runs every ITUN value that the
+bench's rows name and, for gm, the 30 mismatch samples as well.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs at tt
+     - Simulated time
+     - CPU time (s)
+     - Per run (s)
+   * - func
+     - 1
+     - 4.4 us
+     - 170
+     - 170
+   * - gm
+     - 33 (3 targets, 30 samples)
+     - 4.4 us
+     - 4969
+     - 151
+   * - bw
+     - 1
+     - 3.8 us
+     - 158
+     - 158
+   * - thd
+     - 1
+     - 8.6 us
+     - 258
+     - 258
+   * - wake
+     - 3
+     - 5.5 us
+     - 524
+     - 175
+   * - drift
+     - 3
+     - 23.9 us
+     - 1338
+     - 446
+   * - ipd
+     - 1
+     - 3 us
+     - 93
+     - 93
+   * - iact
+     - 1
+     - 4 us
+     - 147
+     - 147
+   * - stab
+     - 1
+     - 7.5 us
+     - 249
+     - 249
+
+The whole ``signoff run`` (every row at the corners it names, 65 runs) took
+1155 s of wall time for its spec check on 8 cores. The drift runs at ff_hot are the
+longest single runs, and most of the wall time is the 30 mismatch samples.

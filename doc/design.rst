@@ -1,0 +1,123 @@
+Healm circuit notes
+===================
+
+Healm is built from four analog blocks and one logic block, each in its own file.
+This page explains what each block does at the transistor level and where the
+circuit departs from the first plan, so a new colleague can read the netlists
+without guessing.
+
+Signal path
+-----------
+
+Each input drives a floating-gate (FG) nfet follower through C1, with C2 from the
+gate to VSS. The follower M1 carries a constant IB from the node-D pfet source,
+so X copies the gate with a fixed VGS. The follower's body effect gives X only
+about 0.84 of the gate swing, so we size the capacitive divider to 0.476 and get
+a = 0.4 from the input to X, which is the attenuation that Gm = 2Ka/R assumes.
+
+X sits at 0.4 V and sinks 2 IB through a wide-swing cascode. At 0.35 V the sink's
+cascode slipped into triode at ff_hot, and its conductance made the main pair
+and the replica disagree (see the notes on the corners). Node D drives the floating gates of
+the mirror input MI and output MO through CD. MI closes the flipped-voltage-follower
+loop and carries IB + iR, and MO copies it with gain K. R = 20 kOhm sits between
+the two X nodes as eight resistor units with a centre tap.
+
+Both MI and MO are eight pfet units of W = 16 um, L = 0.5 um, each behind an
+identical W = 120 um pfet cascode whose gate is PC. Eight units keep MO out of
+triode at ss_cold, where the replica's output reaches about 2.4 x 70 uA with only
+0.2 V across MO. The floating gates couple 0.6 pF from node D and 0.7 pF from
+VF1 or VF2, and 0.1 pF on node D is the conveyor loop's compensation. The MI cascode is not in the first plan.
+Without it, X swings by iR R/2 in the main pair but only iR R/8 in the replica,
+and that swing reached MI's current through its drain conductance and its overlap
+capacitance. The two pairs then disagreed on K by 6 %.
+
+The output stage subtracts K IB with nfet sinks copied from a unit FG mirror
+(MIu, MOu) that sees the same VF1 and VF2. Its error only moves the output offset.
+
+Tuning
+------
+
+The replica pair is the same conveyor twice with R/4 between its X nodes. Its
+plates sit on TUNN through reset and release. At TUNE the hold capacitor is freed
+and plate A leaves TUNN, and half a clock later plate A closes onto TUNP, so the
+two plate switches never conduct together. The replica then carries iR = aVT/(R/4),
+about 20 uA, and its outputs differ by 2 K iR. Replica A's output drives node E
+directly, replica B's output comes to E through a 1:1 nfet mirror, and four copies
+of ITUN are sunk from E. A five-transistor OTA integrates E - VE0 onto CH, whose
+voltage is VF2. At balance 2 K iR = 4 ITUN, so Gm = ITUN / VT.
+
+VF1 is made in healm_tune by eight dummies of the OTA's load diode at the OTA's
+branch current. At K = 1 (VF2 = VF1) the OTA therefore sits balanced, and the
+finite-gain error only grows with the distance of VF2 from VF1. The first plan put
+VF1 in the bias block at about 1.2 V. With this choice VF1 is 0.49 V at ss_cold
+and 1.11 V at ff_hot, and the mirror floating gates do not care about its level.
+
+Reset and auto-zero
+-------------------
+
+In SLEEP and RESET every floating gate is reset:
+
+* the follower gates sit at VFOL, the gate level of a follower replica whose
+  source is held at 0.4 V, through a transmission gate;
+* the MI gate follows node D through a reset source follower, so MI carries
+  exactly 2 IB - IB and node D sits one VGS above that gate. The follower's bulk
+  is its source (its own p-well in deep n-well), because with body effect node D
+  came within 0.29 V of VDD at ff_hot;
+* MO is diode-connected at a reset sink of IB with its cascode gate at VDD;
+* VF2 is held at VF1.
+
+At release MI and MO hold their own VSG at IB, so the pfet threshold mismatch
+drops out of K. When the output cascode turns on, MO's drain moves from its diode
+level (about 0.7 V at tt) to about VDD - 0.3 V, and its overlap pushes the MO gate
+up. The step is the same in every conveyor, so it appears as a common K offset
+that the tuning loop removes, at the cost of some VF2 travel after TUNE.
+
+For about 80 ns after release the follower gates swing by up to 0.12 V while node D
+settles from its reset level (seen in a whole-circuit run at tt). The gates hold
+their charge, so they return to the released level before TUNE. The wake bench
+therefore takes the replica's gate step from 1.12 us, just before TUNE.
+
+Bias
+----
+
+IB = VREF / R_B, with R_B made of the same eight resistor units as R, so iR / IB
+does not move with the resistor corner. The VREF amplifier drives NB directly and
+its current is copied to PB, NC and PC. VFOL and VE0 are buffered by
+current-mirror OTAs. In SLEEP every current-source, cascode and tail gate is
+pulled to its off rail.
+
+Sequencer
+---------
+
+rtl/healm_seq.sv is a two-flop PD synchroniser and a thermometer-coded state
+register with a five-bit counter, clocked through the kit clock gate, which stops
+the clock in SLEEP and after READY. Its outputs come straight from flops or one
+inverter each. `make seq` synthesises it onto sky130_fd_sc_hd and writes the
+transistor netlist build/healm_seq.sp that every full-circuit bench simulates.
+
+.. list-table:: Sequencer timing (10 MHz clock)
+   :header-rows: 1
+
+   * - State
+     - Entered
+     - Outputs
+   * - SLEEP
+     - PD high, asynchronously
+     - bias off, resets on, READY low, clock gated
+   * - RESET
+     - 2 clocks after PD falls
+     - bias on, resets on
+   * - RELEASE
+     - 4 clocks later
+     - floating-gate resets off
+   * - TUNE
+     - 1 clock later
+     - CH free, plate A off TUNN; plate A on TUNP half a clock later
+   * - READY
+     - 21 clocks later (2.8 us after PD falls)
+     - READY high, clock gated
+
+The kit flops glitch on the falling clock edge when ngspice integrates with its
+default trapezoidal method at reltol 1e-3, and the sequencer then counts wrongly
+in the full circuit. Every bench therefore runs with Gear integration at reltol
+1e-4 (signoff/healm.toml, [spice] options).

@@ -1,0 +1,84 @@
+# Healm
+
+Healm is a power-gated, replica-tuned transconductor macro in SKY130 for continuous-time Gm-C filters. Two floating-gate (FG) source followers attenuate each input by a = 0.4 and drive two second-generation current conveyors that hold R = 20 kOhm between their X nodes. FG pfet mirrors in moderate inversion copy the conveyor currents to the outputs with gain K, so Gm = 2Ka/R = 40 uS x K. A replica pair stepped by VT = 250 mV sets K through VF2 until Gm = ITUN / VT, which gives 20, 40 or 80 uS for ITUN of 5, 10 or 20 uA without trimming. A 10 MHz sequencer sleeps the macro on PD and wakes it through floating-gate reset, loop release and READY.
+
+```
+ INP --C1--+-- M1 follower --X1---R/2--+--R/2---X2-- M1 follower --+--C1-- INN
+           |        node D1            CT           node D2         |
+           |   MI1 / MO1 (FG, VF1 / VF2)       MI2 / MO2 (FG, VF1 / VF2)
+           |        |                                   |
+           |      OUTP (K iR)                         OUTN (-K iR)
+ TUNP/TUNN --plate switches-- replica A --XA--R/4--XB-- replica B
+                                  |                        |
+                                  E <---- 1:1 nfet mirror -+      4 x ITUN sunk from E
+ E --R_E-- VE0      OTA integrates E - VE0 onto CH = VF2      VF1 from the OTA's load dummy
+ VREF --> bias (IB = VREF / R_B, VFOL, VE0)      PD, CLK --> sequencer --> resets, TUNE, READY
+```
+
+## Results
+
+Every figure is from the schematic: transistors with junction areas and estimated wire loads, the sequencer as synthesised kit cells, and no layout yet. They come from `signoff run signoff/healm.toml` inside `.ci/run` on a fresh clone of these sources (25 minutes on 8 cores). Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, R and C high) and ff_hot (1.98 V, 125 C, R and C low), and the mismatch rows take 10 fixed seeds at tt. The rows marked "extracted core" in the specification are judged on the schematic until the core is drawn.
+
+| Row | Limit | Least | Greatest | Worst at | Status |
+|---|---|---|---|---|---|
+| function_tt: Gm at ITUN 10 uA | 36 to 44 uS | 41.27 | 41.27 | tt | met |
+| function: Gm at ITUN 10 uA, every corner | 36 to 44 uS | 40.88 | 42.90 | ff_hot | met |
+| gm_20 | 18 to 22 uS | 20.53 | 21.52 | ff_hot | met |
+| gm_40 | 36 to 44 uS | 40.88 | 42.90 | ff_hot | met |
+| gm_80 | 72 to 88 uS | 80.55 | 85.43 | ff_hot | met |
+| gm_20_mismatch | 18 to 22 uS | 19.27 | 21.85 | tt, sample 1 | met |
+| gm_40_mismatch | 36 to 44 uS | 38.56 | 43.22 | tt, sample 1 | met |
+| gm_80_mismatch | 72 to 88 uS | 76.97 | 85.25 | tt, sample 1 | met |
+| bandwidth_80 | at least 25 MHz | 103.1 | 147.5 | ff_hot | met |
+| bandwidth_80_stretch | at least 50 MHz | 103.1 | 147.5 | ff_hot | met (stretch) |
+| thd_40 | at most -45 dBc | -69.2 | -51.2 | ff_hot | met |
+| thd_40_stretch | at most -55 dBc | -69.2 | -51.2 | ff_hot | missed (stretch) |
+| wake_up | at most 3 us | 0.72 | 1.42 | ss_cold, 20 uA | met |
+| drift (ff_hot) | at most 5 % | 0.027 | 0.027 | ff_hot, 20 uA | met |
+| supply_power_down (ff_hot) | at most 20 uA | 0.84 | 0.84 | ff_hot | met |
+| supply_active (tt, 40 uS) | at most 1.8 mA | 1.07 | 1.07 | tt | met |
+| stability_bias | at most 10 % | 0.21 | 0.74 | ff_hot | met |
+| stability_tuning | at most 10 % | 0.0003 | 0.0012 | ff_hot | met |
+| stability_conveyor | at most 10 % | 0 | 0.0001 | ff_hot | met |
+| model_gm, logic_*, flow_* | | | | | not built yet (signoff/pending) |
+
+The mismatch rows carry the least margin. Without mismatch the main pair sits 1 % to 8 % above ITUN / VT over the corners (41.3 uS at tt for 40 uS), and the 10 samples spread Gm by about 6 % either side of that, so gm_40_mismatch comes within 0.8 uS of its limit. The notes on mismatch and on the corners explain where the error comes from.
+
+## Commands
+
+On a fresh machine with the tools below, two commands do everything:
+
+| Command | What it does |
+|---|---|
+| `make demo` | builds the sequencer netlist, wakes the whole circuit through the sequencer at tt and prints its Gm, READY time, VF2 and E |
+| `make test` | the project's tests: measurement scripts (pytest) and sequencer logic (Icarus on RTL and gates, ngspice on the transistor netlist). `.ci/run` calls it |
+
+`make signoff` runs `signoff run signoff/healm.toml`, every bench at every corner. `make cpu-times` records the CPU time of each bench at tt.
+
+## Tools
+
+| Tool | Use |
+|---|---|
+| `signoff` | the sign-off command. It runs the benches at each corner and mismatch sample and holds each figure to the specification's rows. Only its last line SIGNOFF PASS is signed off; SIGNOFF OPEN means everything failing is listed in signoff/pending |
+| ngspice 45 | every bench, with the SKY130 models from $PDK_ROOT |
+| Yosys | synthesis of the sequencer onto sky130_fd_sc_hd |
+| Icarus Verilog | the sequencer's logic tests |
+| Python 3 with numpy and pytest | measurement scripts and their tests |
+| tclsh | the sequencer's SPICE netlist writer |
+
+## Layout of the project
+
+| Path | Contents |
+|---|---|
+| circuits/ | one hand-written SPICE subcircuit a file: healm_conveyor, healm_core, healm_bias, healm_tune, healm_top |
+| rtl/ | the sequencer, healm_seq.sv |
+| benches/ | ngspice decks for every row (func, gm, bw, thd, wake, drift, ipd, iact, stab) and a shared harness |
+| scripts/ | Gm, bandwidth, THD, settling and drift measurements, synthesis and netlist scripts |
+| tests/ | script tests, logic tests, block benches, planted faults |
+| signoff/ | the locked limits, the project's configuration and the pending list |
+| doc/ | circuit notes, design review table, headroom and CPU time |
+| notes/ | one note for each design failure met, with its cause and fix |
+
+## Status
+
+What is not met or not built yet is listed in signoff/pending, which CI prints. The core has no layout yet, the real-number model and the sequencer's own bench and flow are not built, so their rows stand there.
