@@ -2,6 +2,7 @@
 
 SIGNOFF ?= signoff
 CONFIG := signoff/healm.toml
+CORNERS := tt ss_cold ff_hot
 
 .PHONY: all test demo signoff clean
 all: seq
@@ -33,7 +34,6 @@ $(BENCHES:%=cpu-%): cpu-%: seq
 		$(SIGNOFF) sim $(CONFIG) $* --corner tt --out build/cpu/$* > /dev/null
 
 # Headroom of every stack at READY at the three corners (figures for doc/headroom.rst)
-CORNERS := tt ss_cold ff_hot
 .PHONY: headroom $(CORNERS:%=headroom-%)
 headroom: $(CORNERS:%=headroom-%)
 

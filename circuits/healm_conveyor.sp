@@ -10,9 +10,11 @@ XC2 G VSS sky130_fd_pr__cap_mim_m3_1 w=14.14 l=14.5
 XM1 D G X VSS sky130_fd_pr__nfet_01v8 w=48 l=1.5 ad=13.92 as=13.92 pd=96.58 ps=96.58
 
 * node-D source, IB; long L for matching, wide for 0.42 V headroom at ss_cold
+* It stays a copy of the bias block's PB diode at its L: at w80 l2 (four times the area) the
+* change of L moved IB and the reset point of K (notes on ss_cold mismatch, attempt 2).
 XPD D PB VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
-* X sink, 2 IB, wide-swing cascode
+* X sink, 2 IB, wide-swing cascode, two copies of the bias block's NB device
 XNS1 SX NB VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XNS2 SX NB VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XNC1 X NC SX VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -59,18 +61,26 @@ XSGP G RST_N VFOL VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58
 * Its bulk is its source, in a p-well of its own inside deep n-well: with body effect node D
 * sat 0.56 V above the MI gate at ff_hot and the node-D source had 0.29 V left.
 XRF VDD D RSF RSF sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XRFB RSF RSB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSI FGI RST RSF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Its bias sits on NB and is switched in its drain, so it is at full current from the start
+* of RESET (a switched gate charged too slowly through a barely-on gate switch at ss_cold).
+* The bias is the follower's only pull-down on the MI gate: VF1 rising at RESET pushes that
+* gate up 0.2 V, and at W = 1 um (1.5 uA at ss_cold) it was still 0.2 V high at RELEASE.
+* W = 4 um pulls it down in about 0.1 us and costs node D some 50 mV of headroom.
+XRFS RSF RST RFD VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRFB RFD NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* MI and MO reset switches, W = 1 um: with VF1 and D still settling at RELEASE a drag current
+* of about 0.2 uA crosses each switch, and at 0.42 um the lag differed by 0.7 mV between
+* conveyors, a few percent of K with MO in weak inversion at ss_cold
+XSI FGI RST RSF VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * MO diode-connected at a reset sink of IB, cascode off
-XSO FGO RST MD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSO FGO RST MD VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * the reset sink sets MO's current at release, and A against B lands at E, so it is large
-XRS MD RSB VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58
-
-* reset sink gate: NB in reset, VSS otherwise
-XRBN RSB RST NB VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRBP RSB RST_N NB VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRBL RSB RST_N VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Its gate is NB itself and the reset switch is in its drain. Through a gate switch its 2.7 pF
+* gate was still 5 to 20 mV short of NB at release at ss_cold, a different amount in each
+* conveyor, and with MO in weak inversion that spread K over 30 %.
+XRSS MD RST RSD VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRS RSD NB VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58
 
 * cascode gate: PC when active, VDD in reset
 XPCN PCG RST_N PC VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

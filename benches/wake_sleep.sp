@@ -1,0 +1,9 @@
+Healm wake-up after 50 us of SLEEP: PD release to Gm within 2 % of its final value
+* Design review R5: the floating gates and bias lines sit in SLEEP for 50 us before
+* PD falls, so any leakage or slow reset level shows at release (node D, MI and MO gates).
+* ITUN for the 40 uS target; --at itun=... overrides it
+.param itun=10u
+.include harness.sp
+.param tpd=50u
+.include wake_body.sp
+.end
