@@ -3,6 +3,8 @@
 .param tpd=0.5u
 .param tvref=1 vref_step=0
 .param titun=1 itun_step=0
+* the clock starts at tclk; a long SLEEP may hold it low, since the sequencer gates it there
+.param tclk=0
 
 * supply and references
 VDD vdd 0 {vdd}
@@ -16,7 +18,7 @@ IITUN 0 itun pwl(0 {itun} {titun} {itun} {titun+1n} {itun*(1+itun_step)})
 RITUN itun 0 1G
 
 * 10 MHz clock and PD, real edges through 50 Ohm
-VCLK clk_src 0 pulse(0 {vdd} 25n 1n 1n 49n 100n)
+VCLK clk_src 0 pulse(0 {vdd} {tclk+25n} 1n 1n 49n 100n)
 RCLK clk_src clk 50
 VPD pd_src 0 pwl(0 {vdd} {tpd} {vdd} {tpd+1n} 0)
 RPD pd_src pd 50

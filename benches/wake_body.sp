@@ -1,6 +1,9 @@
 * Wake-up stimulus and measurements, shared by the wake and wake_sleep decks.
 * Times count from PD's fall at {tpd}, which the including deck may move.
+* The including deck sets tmax_wake, the largest time step: 2 ns for the wake bench, more
+* for a long SLEEP, where nothing moves between clock edges.
 .csparam tpd_s = {tpd}
+.csparam tmax_s = {tmax_wake}
 
 * 0.2 V differential from just after RELEASE, so the output current tracks Gm while the loop tunes
 VINP inp_src 0 pwl(0 {vdd/2} {tpd+0.7u} {vdd/2} {tpd+0.71u} {vdd/2+0.1})
@@ -13,7 +16,7 @@ set wr_vecnames
 set numdgt=12
 save i(voutp) i(voutn) v(xdut.vf2) v(xdut.xcore.xcp.d) v(xdut.xcore.xcp.fgi) v(xdut.xcore.xcp.fgo) v(xdut.xcore.xca.g) v(xdut.xcore.xcb.g) v(xdut.xcore.pla)
 let t_stop = tpd_s + 5u
-tran 2n $&t_stop
+tran 2n $&t_stop 0 $&tmax_s
 let iout = i(voutp) - i(voutn)
 wrdata wake.dat iout
 * release state and the replica step, for the design review

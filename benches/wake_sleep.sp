@@ -5,5 +5,10 @@ Healm wake-up after 50 us of SLEEP: PD release to Gm within 2 % of its final val
 .param itun=10u
 .include harness.sp
 .param tpd=50u
+* The clock is held low until 1 us before PD falls (the sequencer gates it in SLEEP
+* anyway) and steps are 20 ns at most: with the clock running through SLEEP the 55 us
+* run did not finish in 30 minutes.
+.param tclk=49u
+.param tmax_wake=20n
 .include wake_body.sp
 .end

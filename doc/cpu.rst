@@ -3,7 +3,9 @@ CPU time of the benches
 
 Each figure is the user CPU time of ``signoff sim signoff/healm.toml BENCH --corner tt``,
 taken with ``make -j9 cpu-times`` (GNU time, children included) on the 8-core
-development machine, with the benches running side by side. Every run is one
+development machine, with the benches running side by side and, in the last record,
+three long design-review runs beside them (up to 14 ngspice processes on 8 cores),
+which inflates user time against a machine running eight. Every run is one
 ngspice thread on the whole circuit, transistor sequencer included, with Gear
 integration at reltol 1e-4. ``signoff sim`` at tt runs every ITUN value that the
 bench's rows name and, for gm, the 30 mismatch samples as well.
@@ -19,48 +21,48 @@ bench's rows name and, for gm, the 30 mismatch samples as well.
    * - func
      - 1
      - 4.4 us
-     - 170
-     - 170
+     - 185
+     - 185
    * - gm
      - 33 (3 targets, 30 samples)
      - 4.4 us
-     - 4969
-     - 151
+     - 6123
+     - 186
    * - bw
      - 1
      - 3.8 us
-     - 158
-     - 158
+     - 192
+     - 192
    * - thd
      - 1
      - 8.6 us
-     - 258
-     - 258
+     - 319
+     - 319
    * - wake
      - 3
      - 5.5 us
-     - 524
-     - 175
+     - 654
+     - 218
    * - drift
      - 3
      - 23.9 us
-     - 1338
-     - 446
+     - 1827
+     - 609
    * - ipd
      - 1
      - 3 us
-     - 93
-     - 93
+     - 107
+     - 107
    * - iact
      - 1
      - 4 us
-     - 147
-     - 147
+     - 176
+     - 176
    * - stab
      - 1
      - 7.5 us
-     - 249
-     - 249
+     - 319
+     - 319
 
 The whole ``signoff run`` (every row at the corners it names, 65 runs) took
 1155 s of wall time for its spec check on 8 cores. The drift runs at ff_hot are the

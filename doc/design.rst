@@ -43,7 +43,9 @@ and plate A leaves TUNN, and half a clock later plate A closes onto TUNP, so the
 two plate switches never conduct together. The replica then carries iR = aVT/(R/4),
 about 20 uA, and its outputs differ by 2 K iR. Replica A's output drives node E
 directly, replica B's output comes to E through a 1:1 nfet mirror, and four copies
-of ITUN are sunk from E. A five-transistor OTA integrates E - VE0 onto CH, whose
+of ITUN are sunk from E. The ITUN diode and its copies are 128 um2 each, since
+their mismatch lands in the comparison one for one; TUNE switches the copies at
+their cascode gates. A five-transistor OTA integrates E - VE0 onto CH, whose
 voltage is VF2. At balance 2 K iR = 4 ITUN, so Gm = ITUN / VT.
 
 VF1 is made in healm_tune by eight dummies of the OTA's load diode at the OTA's
@@ -62,9 +64,18 @@ In SLEEP and RESET every floating gate is reset:
 * the MI gate follows node D through a reset source follower, so MI carries
   exactly 2 IB - IB and node D sits one VGS above that gate. The follower's bulk
   is its source (its own p-well in deep n-well), because with body effect node D
-  came within 0.29 V of VDD at ff_hot;
-* MO is diode-connected at a reset sink of IB with its cascode gate at VDD;
+  came within 0.29 V of VDD at ff_hot. Its bias sits on NB with its switch in the
+  drain, and it is the only pull-down on the MI gate, so it is W = 4 um;
+* MO is diode-connected at a reset sink of IB with its cascode gate at VDD. The
+  sink's gate is NB itself and its switch is in its drain, so it carries its full
+  current from the start of RESET;
 * VF2 is held at VF1.
+
+In SLEEP, VF1 and VF2 sit at VSS and the supply of VF1's dummy diodes is switched
+off. At RESET the dummies pull VF1 up with a large overdrive and settle it in a few
+tens of nanoseconds. When VF1 came down from near VDD on the dummies' sinks alone it
+was still slewing at RELEASE at ss_cold, and the lag that the moving plates left
+across each reset switch differed between conveyors (notes on ss_cold mismatch).
 
 At release MI and MO hold their own VSG at IB, so the pfet threshold mismatch
 drops out of K. When the output cascode turns on, MO's drain moves from its diode
@@ -72,10 +83,15 @@ level (about 0.7 V at tt) to about VDD - 0.3 V, and its overlap pushes the MO ga
 up. The step is the same in every conveyor, so it appears as a common K offset
 that the tuning loop removes, at the cost of some VF2 travel after TUNE.
 
+What the auto-zero does not remove is the ratio of MO's reset current to MI's
+current, which come from different sinks. In weak inversion, as at ss_cold, K
+follows that ratio one for one, so the X sink, the node-D source and the reset
+sink set the Gm spread over mismatch together with the tuning loop's own parts.
+
 For about 80 ns after release the follower gates swing by up to 0.12 V while node D
-settles from its reset level (seen in a whole-circuit run at tt). The gates hold
-their charge, so they return to the released level before TUNE. The wake bench
-therefore takes the replica's gate step from 1.12 us, just before TUNE.
+settles from its reset level (seen in a whole-circuit run at tt), longer at ss_cold.
+The ringing is the same in both replica conveyors, so the wake bench reads the
+replica's gate step on the difference of the two replica gates.
 
 Bias
 ----

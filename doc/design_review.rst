@@ -24,18 +24,24 @@ A case that no run covers yet is named as such and stands in signoff/pending.
      - Blocks gm_20 and gm_80 at every corner
      - The replica is a second main pair at IB, stepped by VT across R/4, so it
        measures the incremental gain at the main pair's operating point.
-     - Rows gm_20 and gm_80 at every corner (``signoff run``): met, 20.53 to
-       21.52 uS and 80.55 to 85.43 uS (schematic). The crossings with R high and
-       cold, R low and hot, and the open-loop VF2 sweep comparing incremental and
-       DC ratios are not run yet (pending).
+     - Rows gm_20 and gm_80 at every corner (``signoff run``; figures in the
+       README, schematic). The open-loop VF2 sweep (benches/vf2_sweep.sp,
+       ``make review-r1``, tt, schematic): from 14 to 61 uS the replica's ratio
+       agrees with the main pair's incremental ratio within 0.2 %, where the DC
+       ratio is 11 % low to 15 % high; near 80 uS the replica reads 5 % low
+       (notes on replica compression). The crossings with R high and cold and
+       R low and hot are not run yet (pending).
    * - R2
      - Each three-unit FG mirror had 1.8 % to 2.3 % sigma in K, and the bench's
        10 MOhm on ITUN took a further 1.4 % at 5 uA. Worst case reached 10 % to 11.5 %.
      - Budget did not close
      - Auto-zero reset of MI and MO, large current sources, ITUN source of 1 GOhm.
-     - Rows gm_20_mismatch, gm_40_mismatch and gm_80_mismatch (10 seeds at tt):
-       met, 19.27 to 21.85, 38.56 to 43.22 and 76.97 to 85.25 uS (schematic).
-       The 100-seed record against the 1.3 % sigma budget is not run yet (pending).
+     - Rows gm_20_mismatch, gm_40_mismatch and gm_80_mismatch (10 seeds at tt,
+       figures in the README) and gm_20_mismatch_ss_cold. The 100-seed record
+       (``make review-r2``, 40 uS, tt, schematic): mean 41.17 uS, sigma
+       0.667 uS or 1.62 %, 39.78 to 43.05 uS, over the 1.3 % sigma budget
+       (pending). Three sigma plus the 2.9 % systematic excess is 7.8 %,
+       inside the 10 % limit.
    * - R3
      - Reset referenced both follower plates to INN, so 0.5 V differential at
        release or a 0.25 V common-mode move put X at 0.20 V or the follower gate
@@ -45,8 +51,17 @@ A case that no run covers yet is named as such and stands in signoff/pending.
        X sits at 0.35 V on a wide-swing sink.
      - Row thd_40 at every corner, with a 0.1 V common-mode step after READY
        (thd bench, which also prints the lowest X and highest follower gate):
-       met, -51.2 dBc worst at ff_hot (schematic). The run with 50 mV
-       differential at release is not run yet (pending).
+       met (README). The release bench (benches/release.sp, ``make review-r3``):
+       50 mV differential through release, then a 0.1 V common-mode step up and
+       down around the full swing. Highest follower gate, lowest X and least
+       follower drain-to-gate (schematic): 1.298 V, 0.257 V, -0.016 V at tt;
+       1.344 V, 0.251 V, -0.287 V at ss_cold; 1.248 V, 0.267 V, +0.288 V at
+       ff_hot. X stays 0.05 V above the wide-swing sink's 0.2 V floor. At
+       ss_cold the gate passes the plan's 1.32 V estimate, but the condition
+       that figure stood for, M1 in saturation, holds: its drain sits 0.29 V
+       under its gate, and M1's threshold there is 0.73 V (kit model at ss and
+       -40 C with its source at 0.39 V, one operating-point run). The THD of
+       this case is not measured.
    * - R4
      - T-gate plate switches at mid-rail barely conduct at ss, -40 C, 1.62 V:
        about 0.3 MOhm and a 0.9 MHz pole.
@@ -54,20 +69,24 @@ A case that no run covers yet is named as such and stands in signoff/pending.
      - No switch on INP or INN. Only the replica plates switch, with nfets,
        at 0.20 V and 0.45 V.
      - Rows wake_up and gm_* at ss_cold: met. The wake bench prints replica_a,
-       the replica gate step over the plate step: 0.435 at tt and 0.428 at
-       ff_hot, the capacitive ratio with the follower's gate load. At ss_cold it
-       reads 0.18 because its first sample still falls in the gates' settling
-       after release, so that figure is not yet a measurement (pending).
+       the replica gate step over the plate step, read on the difference of the
+       two replica gates so that their common ringing after release drops out:
+       0.435 at ss_cold and 0.418 at ff_hot (``signoff sim ... wake``,
+       schematic), the capacitive ratio with the follower's gate load.
    * - R5
      - The pfet FG reset line took 1.5 us to settle after SLEEP against a 0.4 us
        RESET, and SLEEP pull-downs on pfet gates would let 3 mA into the outputs.
      - Blocks wake_up and supply_power_down
      - Auto-zero needs no external pfet level. VFOL has its own buffer, and every
        current source, cascode and reset-sink gate sits at its off rail in SLEEP.
-     - Rows wake_up (every corner, worst 1.42 us at ss_cold) and
-       supply_power_down (0.84 uA at ff_hot): met. The wake bench prints node D
-       and both mirror gates just before release. The wake-up after 50 us of
-       SLEEP is not run yet (pending).
+     - Rows wake_up and supply_power_down (README): met. The wake bench prints
+       node D and both mirror gates just before release. The wake-up after 50 us
+       of SLEEP (benches/wake_sleep.sp, ``make review-r5``, 40 uS, schematic,
+       clock held low in SLEEP until 1 us before PD falls): node D, MI gate and
+       MO gate at release and the wake-up time are the same to the printed
+       digits as after 0.5 us of SLEEP: 1.093 V, 0.470 V, 0.445 V and 1.00 us
+       at ss_cold; 1.578 V, 1.153 V, 1.124 V and 0.90 us at ff_hot; 1.317 V,
+       0.784 V, 0.756 V and 0.93 us at tt.
    * - R6
      - Weak-inversion gm in the bandwidth budget: with CT = 2.4 pF the conveyor
        gave 24 to 30 MHz at ff_hot.
@@ -126,8 +145,12 @@ Second review
      - Budget did not close (finite loop gain)
      - VF1 is made by dummies of the OTA's load branch, so the OTA balances at
        K = 1. The OTA gain is 67 to 77.
-     - The tune block bench (tests/blocks/tune_block.sp, with a bench-only
-       behavioural replica) printed E - VE0 of at most 5 mV at ss_cold for the
-       first OTA, 0.3 % of Gm; that OTA has since been resized. In the whole
-       circuit E sits within 1 mV of VE0 at tt (headroom bench). The 20 uS
-       mismatch samples at ss_cold are not run yet (pending).
+     - In the whole circuit E sits within 1 mV of VE0 at tt and 16 mV under it
+       at ss_cold and 80 uS, where VF2 is furthest from VF1 (headroom bench,
+       doc/headroom.rst). Row gm_20_mismatch_ss_cold of the project's
+       configuration runs the 20 uS mismatch samples at ss_cold. Its first run
+       failed, 16.6 to 32.4 uS over 10 seeds, for reasons other than the OTA:
+       reset levels that had not settled at RELEASE and a small ITUN mirror.
+       After the fixes in the notes on ss_cold mismatch it reads 19.75 to
+       21.52 uS (``signoff sim ... gm --corner ss_cold --samples 10``,
+       schematic).

@@ -22,8 +22,8 @@ largest mirror current in the macro.
      -
    * - X, main pair
      - 0.391
-     - 0.363
-     - 0.400
+     - 0.387
+     - 0.398
      - sink stack below it
    * - X sink, between bottom device and cascode
      - 0.208
@@ -32,43 +32,43 @@ largest mirror current in the macro.
      - bottom device's VDSAT
    * - Follower gate, main / replica A
      - 1.135 / 1.243
-     - 1.150 / 1.259
-     - 1.089 / 1.195
+     - 1.179 / 1.288
+     - 1.087 / 1.193
      - VDD - 0.3 V with 0.12 V of signal
    * - VDD - node D, main
-     - 0.485
-     - 0.489
-     - 0.393
+     - 0.487
+     - 0.538
+     - 0.406
      - node-D source's VSD
    * - Node D, main / replica A
-     - 1.315 / 1.263
-     - 1.131 / 1.088
-     - 1.587 / 1.524
+     - 1.313 / 1.261
+     - 1.082 / 1.040
+     - 1.574 / 1.511
      - follower gate - VTN for M1 in saturation
    * - MI gate / MO gate / MO gate, replica A
      - 0.784 / 0.705 / 0.686
-     - 0.470 / 0.394 / 0.378
-     - 1.154 / 1.066 / 1.043
+     - 0.470 / 0.395 / 0.379
+     - 1.154 / 1.066 / 1.044
      - set by the auto-zero reset
    * - MI VSD / MO VSD / MO VSD, replica A
      - 0.365 / 0.299 / 0.283
-     - 0.295 / 0.231 / 0.217
+     - 0.294 / 0.232 / 0.218
      - 0.411 / 0.338 / 0.320
      - mirror device's VDSAT
    * - E / VE0
      - 0.996 / 0.997
-     - 0.987 / 0.997
+     - 0.981 / 0.997
      - 0.995 / 0.996
      - OTA input window 0.92 to 1.35 V
    * - EB (replica B output diode)
      - 0.651
-     - 0.710
+     - 0.709
      - 0.586
      - replica B cascode
    * - VF1 / VF2
-     - 0.724 / 0.618
-     - 0.429 / 0.307
-     - 1.068 / 0.950
+     - 0.716 / 0.586
+     - 0.421 / 0.291
+     - 1.061 / 0.914
      - OTA output range
    * - PC / PB / NB / NC
      - 0.330 / 0.604 / 0.719 / 0.956
@@ -82,7 +82,6 @@ largest mirror current in the macro.
      - follower reset level
 
 The tightest points are at ss_cold. MO in replica A has 0.22 V across it at about
-170 uA, PC is already 0.11 V above VSS, and VF2 sits 0.08 V above the OTA's output
-floor. E is 10 mV under VE0 there, which is 0.7 % of 4 ITUN through R_E. The
-follower gates do not quite reach VFOL through the reset transmission gate at
-ss_cold, so X sits at 0.36 V rather than 0.40 V.
+170 uA, PC is already 0.11 V above VSS, and VF2 sits about 0.06 V above the OTA's output
+floor. E is 16 mV under VE0 there, about 1 % of 4 ITUN through R_E. X sits
+at 0.39 V, 0.01 V under its design level.

@@ -53,7 +53,7 @@ On a fresh machine with the tools below, two commands do everything:
 | `make demo` | builds the sequencer netlist, wakes the whole circuit through the sequencer at tt and prints its Gm, READY time, VF2 and E |
 | `make test` | the project's tests: measurement scripts (pytest) and sequencer logic (Icarus on RTL and gates, ngspice on the transistor netlist). `.ci/run` calls it |
 
-`make signoff` runs `signoff run signoff/healm.toml`, every bench at every corner. `make cpu-times` records the CPU time of each bench at tt.
+`make signoff` runs `signoff run signoff/healm.toml`, every bench at every corner. `make cpu-times` records the CPU time of each bench at tt. The design-review runs too long for CI are make targets whose results doc/design_review.rst records: `make review-r1` (open-loop VF2 sweep), `make review-r2` (100 mismatch seeds, sigma of Gm), `make review-r3` (50 mV differential at release, every corner) and `make review-r5` (wake-up after 50 us of SLEEP, every corner).
 
 ## Tools
 
@@ -72,7 +72,7 @@ On a fresh machine with the tools below, two commands do everything:
 |---|---|
 | circuits/ | one hand-written SPICE subcircuit a file: healm_conveyor, healm_core, healm_bias, healm_tune, healm_top |
 | rtl/ | the sequencer, healm_seq.sv |
-| benches/ | ngspice decks for every row (func, gm, bw, thd, wake, drift, ipd, iact, stab) and a shared harness |
+| benches/ | ngspice decks for every row (func, gm, bw, thd, wake, drift, ipd, iact, stab), the headroom and design-review decks (vf2_sweep, release, wake_sleep) and a shared harness |
 | scripts/ | Gm, bandwidth, THD, settling and drift measurements, synthesis and netlist scripts |
 | tests/ | script tests, logic tests, block benches, planted faults |
 | signoff/ | the locked limits, the project's configuration and the pending list |

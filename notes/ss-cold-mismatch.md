@@ -55,4 +55,4 @@ diode at TUNE would have slowed the wake-up.
 What remains, about 2.8 % sigma: the X sink and node-D source of each conveyor (K follows
 MI's current one for one in weak inversion, and replica A against B counts 1.9 times), the
 tuning OTA's offset over R_E, and the replica followers' VGS. The row is met on the schematic
-with all ten samples inside, 1.5 % from its upper limit.
+with all ten samples inside, the highest 0.48 uS under its upper limit.
