@@ -15,6 +15,9 @@ VDV dv 0 pwl(0 0 3.4u 0 3.401u -0.2 3.9u -0.2 3.901u -0.15 4.4u -0.15 4.401u -0.
 + 4.9u -0.1 4.901u -0.05 5.4u -0.05 5.401u 0 5.9u 0 5.901u 0.05 6.4u 0.05 6.401u 0.1
 + 6.9u 0.1 6.901u 0.15 7.4u 0.15 7.401u 0.2 7.9u 0.2)
 BVF2 xdut.vf2 0 V = v(xdut.vf1) + v(dv)
+* E is held at VE0, as the closed loop holds it; left free, E ran towards a rail at the
+* ends of the sweep and put replica A's output cascode out of saturation
+BE xdut.e 0 V = v(xdut.ve0)
 
 * inputs at mid-supply through release; from 3.4 us, +50 mV from 0.2 us to 0.35 us of
 * each level and -50 mV for the rest of it (pulse period 0.5 us)

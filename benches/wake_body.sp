@@ -1,6 +1,6 @@
 * Wake-up stimulus and measurements, shared by the wake and wake_sleep decks.
 * Times count from PD's fall at {tpd}, which the including deck may move.
-* The including deck sets tmax_wake, the largest time step: 2 ns for the wake bench, more
+* The including deck sets tmax_wake, the largest time step: 5 ns for the wake bench, more
 * for a long SLEEP, where nothing moves between clock edges.
 .csparam tpd_s = {tpd}
 .csparam tmax_s = {tmax_wake}
@@ -15,7 +15,9 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 save i(voutp) i(voutn) v(xdut.vf2) v(xdut.xcore.xcp.d) v(xdut.xcore.xcp.fgi) v(xdut.xcore.xcp.fgo) v(xdut.xcore.xca.g) v(xdut.xcore.xcb.g) v(xdut.xcore.pla)
-let t_stop = tpd_s + 5u
+* 3.6 us after PD falls: the final value is the mean of the last 0.3 us, so a wake-up
+* of up to 3.3 us, beyond the 3 us limit, still reads as what it is
+let t_stop = tpd_s + 3.6u
 tran 2n $&t_stop 0 $&tmax_s
 let iout = i(voutp) - i(voutn)
 wrdata wake.dat iout

@@ -26,11 +26,10 @@ A case that no run covers yet is named as such and stands in signoff/pending.
        measures the incremental gain at the main pair's operating point.
      - Rows gm_20 and gm_80 at every corner (``signoff run``; figures in the
        README, schematic). The open-loop VF2 sweep (benches/vf2_sweep.sp,
-       ``make review-r1``, tt, schematic): from 14 to 61 uS the replica's ratio
-       agrees with the main pair's incremental ratio within 0.2 %, where the DC
-       ratio is 11 % low to 15 % high; near 80 uS the replica reads 5 % low
-       (notes on replica compression). The crossings with R high and cold and
-       R low and hot are not run yet (pending).
+       ``make review-r1``, tt, schematic, E held at VE0): from 14 to 101 uS the
+       replica's ratio agrees with the main pair's incremental ratio within
+       0.92 %, where the DC ratio is 11 % low to 50 % high. The crossings with
+       R high and cold and R low and hot are not run yet (pending).
    * - R2
      - Each three-unit FG mirror had 1.8 % to 2.3 % sigma in K, and the bench's
        10 MOhm on ITUN took a further 1.4 % at 5 uA. Worst case reached 10 % to 11.5 %.
