@@ -64,6 +64,9 @@ bench's rows name and, for gm, the 30 mismatch samples as well.
      - 319
      - 319
 
-The whole ``signoff run`` (every row at the corners it names, 65 runs) took
-1155 s of wall time for its spec check on 8 cores. The drift runs at ff_hot are the
-longest single runs, and most of the wall time is the 30 mismatch samples.
+The whole ``signoff run`` in CI (every row at the corners it names, 75 whole-circuit
+runs, then the planted fault's run) took 1806 s for its spec check and 140 s for the
+fault on 8 cores, and the whole of ``.ci/run`` on a fresh clone 34.5 minutes, over its
+30-minute target (signoff/pending, notes on CI time). The 49 gm runs (three targets at
+three corners, 30 mismatch samples at tt and 10 at ss_cold) are most of it; the three
+drift runs at ff_hot are the longest single runs.

@@ -17,32 +17,33 @@ Healm is a power-gated, replica-tuned transconductor macro in SKY130 for continu
 
 ## Results
 
-Every figure is from the schematic: transistors with junction areas and estimated wire loads, the sequencer as synthesised kit cells, and no layout yet. They come from `signoff run signoff/healm.toml` inside `.ci/run` on a fresh clone of these sources (25 minutes on 8 cores). Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, R and C high) and ff_hot (1.98 V, 125 C, R and C low), and the mismatch rows take 10 fixed seeds at tt. The rows marked "extracted core" in the specification are judged on the schematic until the core is drawn.
+Every figure is from the schematic: transistors with junction areas and estimated wire loads, the sequencer as synthesised kit cells, and no layout yet. They come from `signoff run signoff/healm.toml` inside `.ci/run` on a fresh clone of these sources (34.5 minutes on 8 cores for the whole of CI, over its 30-minute target: see signoff/pending and the notes on CI time). Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, R and C high) and ff_hot (1.98 V, 125 C, R and C low). The specification's mismatch rows take 10 fixed seeds at tt; the project adds gm_20_mismatch_ss_cold, the same 10 seeds at ss_cold. The rows marked "extracted core" in the specification are judged on the schematic until the core is drawn.
 
 | Row | Limit | Least | Greatest | Worst at | Status |
 |---|---|---|---|---|---|
-| function_tt: Gm at ITUN 10 uA | 36 to 44 uS | 41.27 | 41.27 | tt | met |
-| function: Gm at ITUN 10 uA, every corner | 36 to 44 uS | 40.88 | 42.90 | ff_hot | met |
-| gm_20 | 18 to 22 uS | 20.53 | 21.52 | ff_hot | met |
-| gm_40 | 36 to 44 uS | 40.88 | 42.90 | ff_hot | met |
-| gm_80 | 72 to 88 uS | 80.55 | 85.43 | ff_hot | met |
-| gm_20_mismatch | 18 to 22 uS | 19.27 | 21.85 | tt, sample 1 | met |
-| gm_40_mismatch | 36 to 44 uS | 38.56 | 43.22 | tt, sample 1 | met |
-| gm_80_mismatch | 72 to 88 uS | 76.97 | 85.25 | tt, sample 1 | met |
-| bandwidth_80 | at least 25 MHz | 103.1 | 147.5 | ff_hot | met |
-| bandwidth_80_stretch | at least 50 MHz | 103.1 | 147.5 | ff_hot | met (stretch) |
-| thd_40 | at most -45 dBc | -69.2 | -51.2 | ff_hot | met |
-| thd_40_stretch | at most -55 dBc | -69.2 | -51.2 | ff_hot | missed (stretch) |
-| wake_up | at most 3 us | 0.72 | 1.42 | ss_cold, 20 uA | met |
-| drift (ff_hot) | at most 5 % | 0.027 | 0.027 | ff_hot, 20 uA | met |
-| supply_power_down (ff_hot) | at most 20 uA | 0.84 | 0.84 | ff_hot | met |
-| supply_active (tt, 40 uS) | at most 1.8 mA | 1.07 | 1.07 | tt | met |
-| stability_bias | at most 10 % | 0.21 | 0.74 | ff_hot | met |
-| stability_tuning | at most 10 % | 0.0003 | 0.0012 | ff_hot | met |
-| stability_conveyor | at most 10 % | 0 | 0.0001 | ff_hot | met |
+| function_tt: Gm at ITUN 10 uA | 36 to 44 uS | 41.25 | 41.25 | tt, 10 uA | met |
+| function: Gm at ITUN 10 uA, every corner | 36 to 44 uS | 40.8 | 42.87 | ff_hot, 10 uA | met |
+| gm_20 | 18 to 22 uS | 20.49 | 21.5 | ff_hot, 5 uA | met |
+| gm_40 | 36 to 44 uS | 40.8 | 42.87 | ff_hot, 10 uA | met |
+| gm_80 | 72 to 88 uS | 80.09 | 85.38 | ff_hot, 20 uA | met |
+| gm_20_mismatch (10 seeds, tt) | 18 to 22 uS | 20.08 | 21.58 | tt, 5 uA sample 7 | met |
+| gm_40_mismatch (10 seeds, tt) | 36 to 44 uS | 40.08 | 43 | tt, 10 uA sample 7 | met |
+| gm_80_mismatch (10 seeds, tt) | 72 to 88 uS | 79.75 | 85.18 | tt, 20 uA sample 7 | met |
+| gm_20_mismatch_ss_cold (project row, 10 seeds, ss_cold) | 18 to 22 uS | 19.75 | 21.52 | ss_cold, 5 uA sample 7 | met |
+| bandwidth_80 | at least 25 MHz | 102.5 | 141.3 | ff_hot, 20 uA | met |
+| bandwidth_80_stretch | at least 50 MHz | 102.5 | 141.3 | ff_hot, 20 uA | met (stretch) |
+| thd_40 | at most -45 dBc | -75.5 | -50.81 | ff_hot, 10 uA | met |
+| thd_40_stretch | at most -55 dBc | -75.5 | -50.81 | ff_hot, 10 uA | missed (stretch) |
+| wake_up | at most 3 us | 0.852 | 1.413 | ff_hot, 5 uA | met |
+| drift (ff_hot) | at most 5 % | 0.02721 | 0.02742 | ff_hot, 20 uA | met |
+| supply_power_down (ff_hot) | at most 20 uA | 1.071 | 1.071 | ff_hot | met |
+| supply_active (tt, 40 uS) | at most 1.8 mA | 1.07 | 1.07 | tt, 10 uA | met |
+| stability_bias | at most 10 % | 0 | 0.002012 | tt | met |
+| stability_tuning | at most 10 % | 0.0003364 | 0.001464 | ff_hot | met |
+| stability_conveyor | at most 10 % | 6.105e-05 | 0.0001759 | ff_hot | met |
 | model_gm, logic_*, flow_* | | | | | not built yet (signoff/pending) |
 
-The mismatch rows carry the least margin. Without mismatch the main pair sits 1 % to 8 % above ITUN / VT over the corners (41.3 uS at tt for 40 uS), and the 10 samples spread Gm by about 6 % either side of that, so gm_40_mismatch comes within 0.8 uS of its limit. The notes on mismatch and on the corners explain where the error comes from.
+The mismatch rows carry the least margin. Without mismatch the main pair sits 0.1 % to 7.5 % above ITUN / VT over the corners (41.25 uS at tt for 40 uS, most at ff_hot), and 100 seeds at 40 uS and tt (`make review-r2`) give a sigma of 1.62 %, over the 1.3 % budget of the plan, with 39.78 to 43.05 uS. At ss_cold the mirrors sit in weak inversion and the spread there is about 2.8 % sigma (notes on ss_cold mismatch). The open-loop VF2 sweep (`make review-r1`) shows at tt the replica's mirror ratio within 0.92 % of the main pair's from 14 to 101 uS, so at tt the excess does not come from the replica's reading of K.
 
 ## Commands
 
@@ -51,7 +52,7 @@ On a fresh machine with the tools below, two commands do everything:
 | Command | What it does |
 |---|---|
 | `make demo` | builds the sequencer netlist, wakes the whole circuit through the sequencer at tt and prints its Gm, READY time, VF2 and E |
-| `make test` | the project's tests: measurement scripts (pytest) and sequencer logic (Icarus on RTL and gates, ngspice on the transistor netlist). `.ci/run` calls it |
+| `make test` | the project's tests: measurement scripts (pytest) and sequencer logic (Icarus on RTL and gates, ngspice on the transistor netlist). `.ci/run` calls it as `make -j4 test` |
 
 `make signoff` runs `signoff run signoff/healm.toml`, every bench at every corner. `make cpu-times` records the CPU time of each bench at tt. The design-review runs too long for CI are make targets whose results doc/design_review.rst records: `make review-r1` (open-loop VF2 sweep), `make review-r2` (100 mismatch seeds, sigma of Gm), `make review-r3` (50 mV differential at release, every corner) and `make review-r5` (wake-up after 50 us of SLEEP, every corner).
 

@@ -11,6 +11,9 @@ Rows gm_20_mismatch and gm_40_mismatch, typical corner, fixed-seed mismatch samp
 
 Cause: the largest term was the tuning OTA's offset. Any offset between E and VE0 puts Vos / R_E into the comparison with 4 ITUN, which is 20 uA at the 20 uS target, so one millivolt is 0.3 % of Gm. With split tails and source degeneration, the tails' current mismatch divided by the degenerated gm gave about 25 mV. After that come the replica followers' VGS mismatch against a VT (a = 0.4 of 250 mV), the reset sinks that set MO's current at release, and the ITUN and EB mirrors.
 
-After the corner fixes (notes on the corners) the full run gives 19.27 to 21.85 uS at 20 uS, 38.56 to 43.22 uS at 40 uS and 76.97 to 85.25 uS at 80 uS, all inside their rows. The margin is thin because the main pair also sits about 3 % above ITUN / VT at tt.
+After the corner fixes (notes on the corners) and the reset and ITUN mirror fixes (notes on
+ss_cold mismatch) the CI run gives 20.08 to 21.58 uS at 20 uS, 40.08 to 43.00 uS at 40 uS and
+79.75 to 85.18 uS at 80 uS, all inside their rows. The margin is thin because the main pair
+also sits about 3 % above ITUN / VT at tt.
 
 A larger step in accuracy would come from chopping the replica comparison: step plate A between TUNN and TUNP every clock and swap the OTA inputs with it, so that every offset before the OTA and the OTA's own cancels. It needs the sequencer to keep clocking during TUNE and to hold CH at READY.

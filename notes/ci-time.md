@@ -1,0 +1,19 @@
+# CI over its 30-minute target
+
+`.ci/run` on a fresh clone with an empty HOME, 8 cores. Its target is under 30 minutes.
+
+| Attempt | Change | Whole CI | Spec check | Sum of run times |
+|---|---|---|---|---|
+| 1 | As built, with the new row gm_20_mismatch_ss_cold (10 more gm runs) | 33.5 min | 1656 s | 12668 s |
+| 2 | gm and func decks end at 3.76 us instead of 4.4 us with 0.2 us of SLEEP and 5 ns steps at most; wake deck 3.6 us after PD instead of 5 us, 5 ns steps; `make -j4 test` | 34.5 min | 1806 s | 13615 s |
+
+Cause: 75 whole-circuit runs of 100 to 560 s each, every one with the transistor
+sequencer and its real clock edges, of which 49 are gm runs. Attempt 2 cut the simulated
+time of 61 runs by 15 % to 30 %, and on its own machine time each func run took 121 s
+against 141 s; but the same decks ran 15 % to 25 % slower in the second CI run than in the
+first (bw 200 s against 170 s, thd 298 s against 244 s with unchanged decks), so the wall
+time rose. The figure moves with the machine by more than the change bought.
+
+Not fixed. What would cut it for good: fewer clock edges per run (the pin clock keeps
+toggling after READY, where the sequencer gates it), or a shorter drift window start; and
+the real-number model, which should carry the long records.
