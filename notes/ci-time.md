@@ -15,5 +15,5 @@ first (bw 200 s against 170 s, thd 298 s against 244 s with unchanged decks), so
 time rose. The figure moves with the machine by more than the change bought.
 
 Not fixed. What would cut it for good: fewer clock edges per run (the pin clock keeps
-toggling after READY, where the sequencer gates it), or a shorter drift window start; and
+toggling after READY, where the sequencer gates it, and through SLEEP), and
 the real-number model, which should carry the long records.
