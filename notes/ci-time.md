@@ -14,6 +14,8 @@ against 141 s; but the same decks ran 15 % to 25 % slower in the second CI run t
 first (bw 200 s against 170 s, thd 298 s against 244 s with unchanged decks), so the wall
 time rose. The figure moves with the machine by more than the change bought.
 
-Not fixed. What would cut it for good: fewer clock edges per run (the pin clock keeps
-toggling after READY, where the sequencer gates it, and through SLEEP), and
-the real-number model, which should carry the long records.
+Not fixed. Most of the devices in every run are the sequencer's kit cells, and each of the
+clock's real edges costs time steps over the whole circuit, before READY and after it. What
+would cut the time without touching the benches' stimulus: a lighter simulation of those
+edges (integration settings proven on the sequencer's own transistor test first), and the
+real-number model carrying the long records once it exists.
