@@ -65,7 +65,8 @@ XRF VDD D RSF RSF sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 p
 * of RESET (a switched gate charged too slowly through a barely-on gate switch at ss_cold).
 * The bias is the follower's only pull-down on the MI gate: VF1 rising at RESET pushes that
 * gate up 0.2 V, and at W = 1 um (1.5 uA at ss_cold) it was still 0.2 V high at RELEASE.
-* W = 4 um pulls it down in about 0.1 us and costs node D some 50 mV of headroom.
+* At W = 4 um the conveyors release in balance; VDD - node D at ff_hot read 0.41 V after it
+* (headroom bench), against 0.39 V before.
 XRFS RSF RST RFD VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRFB RFD NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * MI and MO reset switches, W = 1 um: with VF1 and D still settling at RELEASE a drag current

@@ -59,7 +59,8 @@ xch VF2 VSS sky130_fd_pr__cap_mim_m3_1 w=54.8 l=54.8
 * well past RELEASE. Eight still slewed down at 1 V/us at RELEASE at ss_cold, and every
 * floating gate then lagged its reset switch by a mismatch-dependent millivolt or more.
 * So VF1 and VF2 now sit at VSS in SLEEP, with the dummies' supply switched off, and at RESET
-* the dummies pull them up with a large overdrive; they settle with C / gm of about 30 ns.
+* the dummies pull them up with a large overdrive, the fast direction. At ss_cold VF1 still
+* rose at about 0.2 V/us at RELEASE in one debug run, against 1 V/us falling before.
 xmvsw vf1s BIAS_EN_N VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmvd1 VF1 VF1 vf1s VDD sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmvd2 VF1 VF1 vf1s VDD sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
