@@ -10,7 +10,7 @@ VINN inn_src 0 pwl(0 {vdd/2} 3.7u {vdd/2} 3.7001u {vdd/2-0.01})
 
 .control
 set num_threads=1
-save i(voutp) i(voutn) v(xdut.vf2) v(xdut.xbias.rtop)
+save i(voutp) i(voutn) v(xdut.vf2) v(xdut.xbias.rtop) v(xdut.vfol) v(xdut.ve0)
 tran 1n 7.5u 3.5u
 let iout = i(voutp) - i(voutn)
 let ib = v(xdut.xbias.rtop)
@@ -42,5 +42,25 @@ let b_up = (b_max - b_final) / (b_final - b_init)
 let b_down = (b_min - b_final) / (b_final - b_init)
 let bias_overshoot_pct = 50 * (b_up + b_down + abs(b_up - b_down))
 print bias_overshoot_pct
+
+* the same VREF step moves the inputs of both bias buffers, VREF itself for VE0 and the
+* follower replica's gate for VFOL
+meas tran f_init avg v(xdut.vfol) from=6.3u to=6.49u
+meas tran f_final avg v(xdut.vfol) from=7.3u to=7.5u
+meas tran f_max max v(xdut.vfol) from=6.5u to=7.5u
+meas tran f_min min v(xdut.vfol) from=6.5u to=7.5u
+let f_up = (f_max - f_final) / (f_final - f_init)
+let f_down = (f_min - f_final) / (f_final - f_init)
+let vfol_overshoot_pct = 50 * (f_up + f_down + abs(f_up - f_down))
+print vfol_overshoot_pct
+
+meas tran e_init avg v(xdut.ve0) from=6.3u to=6.49u
+meas tran e_final avg v(xdut.ve0) from=7.3u to=7.5u
+meas tran e_max max v(xdut.ve0) from=6.5u to=7.5u
+meas tran e_min min v(xdut.ve0) from=6.5u to=7.5u
+let e_up = (e_max - e_final) / (e_final - e_init)
+let e_down = (e_min - e_final) / (e_final - e_init)
+let ve0_overshoot_pct = 50 * (e_up + e_down + abs(e_up - e_down))
+print ve0_overshoot_pct
 .endc
 .end

@@ -28,10 +28,10 @@ xcnb NB VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * Driven sink with cascode, copies of the core units, into the PB diode
 xmd1 nd NB VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmd2 PB NC nd VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmpd PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmpd PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58
 
 * PB copy forcing VREF across R_B
-xmpr rtop PB VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmpr rtop PB VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58
 
 * Start-up, pulls NB and NC up until an IB/4 copy beats a 2 uA sink
 * The sink's gate is on VREF so its current barely moves with supply.
@@ -58,13 +58,15 @@ xrpc7 rp6 pcs VSS sky130_fd_pr__res_high_po w=1.41 l=9.6
 xmpc PC PC pcs VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xmpcn PC NB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* Follower replica, IB with its source on 0.4 R
-* l=33.3 is 3.2 units once the unit's contact resistance is counted. X at 0.4 V rather than 0.35 V
-* leaves the X sink's cascode out of triode at ff_hot, where its conductance set K apart by 11 %.
+* Follower replica, IB with its source on 0.5 R
+* l=41.6 is 4 units once the unit's contact resistance is counted. X near 0.5 V gives the
+* X sink's cascode room at ff_hot: its conductance adds g X to MI's current, four times more
+* per unit of iR in the main pair than in the replica, and at X = 0.39 V that alone put the
+* main pair's Gm 3.7 % above the replica's at ff_hot.
 * A quarter-scale replica read 16 mV high from the W=10 pfet copy, so it stays full size.
-xmfp fg PB VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmfp fg PB VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58
 xmfr fg fg fs VSS sky130_fd_pr__nfet_01v8 w=48 l=1.5 ad=13.92 as=13.92 pd=96.58 ps=96.58
-xrf fs VSS VSS sky130_fd_pr__res_high_po w=1.41 l=33.3
+xrf fs VSS VSS sky130_fd_pr__res_high_po w=1.41 l=41.6
 
 * VFOL buffer, current-mirror OTA with 8x output
 * Short-L pfet diodes keep the input pair out of triode at ss_cold.

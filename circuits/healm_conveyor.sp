@@ -7,12 +7,20 @@ XC2 G VSS sky130_fd_pr__cap_mim_m3_1 w=14.14 l=14.5
 
 * follower; its VGS mismatch between replica A and B adds straight to a VT,
 * so 72 um2 of gate keeps it near 0.8 % of a VT
-XM1 D G X VSS sky130_fd_pr__nfet_01v8 w=48 l=1.5 ad=13.92 as=13.92 pd=96.58 ps=96.58
+XM1 D1 G X VSS sky130_fd_pr__nfet_01v8 w=48 l=1.5 ad=13.92 as=13.92 pd=96.58 ps=96.58
 
-* node-D source, IB; long L for matching, wide for 0.42 V headroom at ss_cold
-* It stays a copy of the bias block's PB diode at its L: at w80 l2 (four times the area) the
-* change of L moved IB and the reset point of K (notes on ss_cold mismatch, attempt 2).
-XPD D PB VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* follower cascode, gate on VDD, bulk on its source in a p-well of its own inside deep n-well
+* Node D swings four times more per gate volt in the replica than in the main pair, and
+* through M1's gate-drain capacitance and DIBL that set the replica's attenuation 1.2 % (tt)
+* to 1.8 % (ff_hot) below the main pair's. The cascode holds M1's drain still. Its body tie
+* lifts M1's drain to 0.91 V at ss_cold, which keeps M1 saturated at the highest gate.
+XM1C D VDD D1 D1 sky130_fd_pr__nfet_01v8 w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58
+
+* node-D source, IB, a copy of the bias block's PB diode at the same W and L
+* L = 2 um for its output conductance: node D moves with MI's current, and at L = 1 um the
+* follower current followed it by 2 % of iR at ff_hot, four times more per gate volt in the
+* replica than in the main pair (notes on the systematic Gm error, attempt 3).
+XPD D PB VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58
 
 * X sink, 2 IB, wide-swing cascode, two copies of the bias block's NB device
 XNS1 SX NB VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
