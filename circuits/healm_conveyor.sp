@@ -90,8 +90,4 @@ XPCH PCG RST_N VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 
 * conveyor loop compensation on node D; 20 mV steps rang 10 % over at ss_cold without it
 XCD D VSS sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
-
-* wire load, D and X run to the other half of the core
-CWD D VSS 20f
-CWX X VSS 30f
 .ends healm_conveyor

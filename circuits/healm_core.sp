@@ -62,9 +62,4 @@ XKP SP DK VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.
 XKPC OUTP NC SP VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XKN SN DK VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XKNC OUTN NC SN VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-
-* wire load, outputs cross the core
-CWP OUTP VSS 40f
-CWN OUTN VSS 40f
-CWE E VSS 40f
 .ends healm_core

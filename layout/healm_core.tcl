@@ -1,0 +1,373 @@
+# Healm signal core, drawn with the kit's device generators (run by make layout)
+
+# Device sizes: total W, L and fingers for transistors, W and L for capacitors and resistor units (um)
+array set size {
+    follower         {48   1.5  4}
+    node_d_source    {40   1    2}
+    x_sink           {20   1    1}
+    x_cascode        {20   0.5  1}
+    mirror_unit      {16   0.5  1}
+    mirror_cascode   {120  0.5  8}
+    gate_switch_n    {1    0.15 1}
+    gate_switch_p    {4    0.15 1}
+    reset_follower   {40   0.15 4}
+    follower_switch  {1    0.15 1}
+    follower_bias    {4    1    1}
+    fg_switch        {1    0.15 1}
+    sink_switch      {4    0.15 1}
+    reset_sink       {80   4    4}
+    cascode_switch   {1    0.15 1}
+    plate_switch     {2    0.15 1}
+    unit_fg_switch   {0.42 0.15 1}
+    k_sink           {20   1    1}
+    k_cascode        {20   0.5  1}
+    input_cap        {14.14 14.14}
+    gate_cap         {14.14 14.5}
+    node_d_cap       {17.32 17.32}
+    control_cap      {18.71 18.71}
+    loop_cap         {7.07  7.07}
+    resistor         {1.41  9.6}
+}
+
+cd $::env(HEALM_LAYOUT_OUT)
+snap internal
+drc off
+crashbackups stop
+
+# Geometry helpers, in um on the 5 nm grid
+
+proc grid {v} { expr {round($v * 200.0)} }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [grid [expr {min($x1,$x2)}]] [grid [expr {min($y1,$y2)}]] \
+        [grid [expr {max($x1,$x2)}]] [grid [expr {max($y1,$y2)}]]
+    paint $layer
+}
+
+proc square {layer x y side} {
+    set h [expr {$side / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+proc hwire {layer y x1 x2 width} {
+    set h [expr {$width / 2.0}]
+    rect $layer $x1 [expr {$y - $h}] $x2 [expr {$y + $h}]
+}
+
+proc vwire {layer x y1 y2 width} {
+    set h [expr {$width / 2.0}]
+    rect $layer [expr {$x - $h}] $y1 [expr {$x + $h}] $y2
+}
+
+proc via1 {x y} { rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]; square via1 $x $y 0.26 }
+proc via2 {x y} { square metal2 $x $y 0.37; square via2 $x $y 0.28 }
+proc via3 {x y} { square metal3 $x $y 0.6; square via3 $x $y 0.32 }
+
+proc text {name x y layer} {
+    box values [grid $x] [grid $y] [grid $x] [grid $y]
+    label $name c $layer
+}
+
+# Bounding box of one layer of the scratch cell, in um
+proc extent {layers} {
+    box values -100000 -100000 100000 100000
+    select clear
+    select area $layers
+    set b [select bbox]
+    select clear
+    lmap v $b { expr {$v / 200.0} }
+}
+
+# Kit generators: measure a device in a scratch cell once, then draw it into the edit cell.
+# A measured device records its ring, diffusion stripes, gate pads and wells relative to its origin.
+
+array set shape {}
+
+proc mos_params {type role extra} {
+    lassign $::size($role) w l nf
+    dict merge [sky130::sky130_fd_pr__${type}_01v8_defaults] \
+        [dict create w [expr {$w / $nf}] l $l nf $nf botc 0] $extra
+}
+
+proc measure {key generator params} {
+    if {[info exists ::shape($key)]} { return $::shape($key) }
+    set edit [cellname list self]
+    set scratch healm_scratch[array size ::shape]
+    load $scratch
+    box values 0 0 0 0
+    sky130::${generator}_draw $params
+    select top cell
+    set s [dict create bbox [select bbox]]
+    if {[string match *fet* $generator]} {
+        set tap [expr {[string match *pfet* $generator] ? "nsubdiff" : "psubdiff"}]
+        set contact [expr {[string match *pfet* $generator] ? "pdiffc" : "ndiffc"}]
+        lassign [extent $contact] x1 y1 x2 y2
+        set nf [dict get $params nf]
+        set pitch [expr {($x2 - $x1 - 0.17) / $nf}]
+        set xs {}
+        for {set k 0} {$k <= $nf} {incr k} { lappend xs [expr {$x1 + 0.085 + $k * $pitch}] }
+        dict set s stripes $xs
+        dict set s stripe_bottom [expr {$y1 - 0.06}]
+        dict set s gates [lmap x [lrange $xs 0 end-1] { expr {$x + $pitch / 2.0} }]
+        lassign [extent polycont] px1 py1 px2 py2
+        dict set s pad [list [expr {$px1 - 0.06}] [expr {$py1 - 0.03}] [expr {$px2 + 0.06}] [expr {$py2 + 0.03}]]
+        dict set s ring [extent $tap]
+    } elseif {[string match *cap* $generator]} {
+        dict set s cap [extent mimcap]
+        dict set s plate [extent metal3]
+        lassign [extent via3] vx1 vy1 vx2 vy2
+        dict set s bottom_x [expr {($vx1 + $vx2) / 2.0}]
+    } else {
+        dict set s ring [extent psubdiff]
+        dict set s contacts [extent xpolycontact]
+    }
+    set ::shape($key) $s
+    load $edit
+    cellname delete $scratch
+    return $s
+}
+
+# The generators draw at the origin, so each device is drawn there and then moved into place;
+# nothing else may lie near the origin while devices are drawn.
+proc draw {generator params shape x y} {
+    box values 0 0 0 0
+    sky130::${generator}_draw $params
+    lassign [dict get $shape bbox] x1 y1 x2 y2
+    box values $x1 $y1 $x2 $y2
+    select area
+    # one move: a move in two steps paints over whatever lies at the corner it passes
+    move to [expr {$x1 + [grid $x]}] [expr {$y1 + [grid $y]}]
+    select clear
+}
+
+# Wiring plan: every terminal is a stub into a routing channel. Channel tracks run on metal2,
+# each net's trunk is a metal3 column of the trunk band, and stubs are metal1 from devices and
+# metal4 from capacitors. The track order of each channel is written out below.
+
+proc channel {name base nets} {
+    set ::channel($name) [dict create base $base nets $nets]
+}
+
+proc track {name net} {
+    set c $::channel($name)
+    set i [lsearch -exact [dict get $c nets] $net]
+    if {$i < 0} { error "net $net has no track in channel $name" }
+    expr {[dict get $c base] + 0.5 + 0.6 * $i}
+}
+
+proc channel_top {name} {
+    set c $::channel($name)
+    expr {[dict get $c base] + 0.6 * [llength [dict get $c nets]] + 0.4}
+}
+
+# pin: net, channel, x, y where the stub leaves the device, stub layer
+proc pin {net chan x y layer} {
+    lappend ::pins [list $net $chan $x $y $layer]
+}
+
+proc mos {name type role nets x baseline {extra {}}} {
+    lassign $nets drain gate source
+    set params [mos_params $type $role $extra]
+    set s [measure "$type $role $extra" sky130_fd_pr__${type}_01v8 $params]
+    lassign [dict get $s ring] rx1 ry1 rx2 ry2
+    set ox [expr {$x - $rx1}]
+    set oy [expr {$baseline - $ry1}]
+    draw sky130_fd_pr__${type}_01v8 $params $s $ox $oy
+    set k 0
+    foreach sx [dict get $s stripes] {
+        set net [expr {$k % 2 ? $source : $drain}]
+        pin $net $::below [expr {$ox + $sx}] [expr {$oy + [dict get $s stripe_bottom]}] metal1
+        incr k
+    }
+    lassign [dict get $s pad] px1 py1 px2 py2
+    rect metal1 [expr {$ox + $px1}] [expr {$oy + $py1}] [expr {$ox + $px2}] [expr {$oy + $py2}]
+    set gx [expr {$ox + [lindex [dict get $s gates] 0]}]
+    pin $gate $::above $gx [expr {$oy + $py2}] metal1
+    set ::ring [list [expr {$ox + $rx1}] [expr {$oy + $ry1}] [expr {$ox + $rx2}] [expr {$oy + $ry2}]]
+    # next device shares this ring's right side
+    expr {$x + $rx2 - $rx1 - 0.17}
+}
+
+# Row supply: the first device of a row carries metal1 on the left side of its ring
+proc ring_tap {net} {
+    lassign $::ring x1 y1
+    pin $net $::below [expr {$x1 + 0.085}] [expr {$y1 + 0.5}] metal1
+}
+
+proc mim {name role top bottom x y stub_channel} {
+    lassign $::size($role) w l
+    set params [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [dict create w $w l $l]]
+    set s [measure "cap $role" sky130_fd_pr__cap_mim_m3_1 $params]
+    lassign [dict get $s plate] bx1 by1 bx2 by2
+    set ox [expr {$x - $bx1}]
+    set oy [expr {$y - $by1}]
+    draw sky130_fd_pr__cap_mim_m3_1 $params $s $ox $oy
+    lassign [dict get $s cap] cx1 cy1 cx2 cy2
+    set edge [expr {[dict get $::channel($stub_channel) base] > $y ? $cy2 - 0.5 : $cy1 + 0.5}]
+    pin $top $stub_channel [expr {$ox + ($cx1 + $cx2) / 2.0}] [expr {$oy + $edge}] metal4
+    set edge [expr {[dict get $::channel($stub_channel) base] > $y ? $by2 - 0.1 : $by1 + 0.1}]
+    pin $bottom $stub_channel [expr {$ox + [dict get $s bottom_x]}] [expr {$oy + $edge}] metal4
+    expr {$x + $bx2 - $bx1}
+}
+
+# Paint every stub and track of the pins collected, and the trunks of the nets listed
+proc route {trunks trunk_x0 ports top_ports bottom top} {
+    array unset branch
+    foreach p $::pins {
+        lassign $p net chan x y layer
+        set ty [track $chan $net]
+        if {$layer eq "metal1"} {
+            set end [expr {$ty < $y ? $ty - 0.2 : $ty + 0.2}]
+            vwire metal1 $x $y $end 0.23
+            via1 $x $ty
+        } else {
+            set end [expr {$ty < $y ? $ty - 0.3 : $ty + 0.3}]
+            vwire metal4 $x $y $end 0.5
+            via3 $x $ty
+            via2 $x $ty
+        }
+        lappend branch($chan,$net) $x
+    }
+    foreach key [array names branch] {
+        lassign [split $key ,] chan net
+        set xs $branch($key)
+        set i [lsearch -exact $trunks [lindex [split $net /] 0]]
+        if {$i >= 0} {
+            set tx [expr {$trunk_x0 + 0.9 * $i}]
+            lappend xs $tx
+            via2 $tx [track $chan $net]
+            lappend ::trunk_span([lindex $trunks $i]) [track $chan $net]
+        }
+        hwire metal2 [track $chan $net] [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] \
+            [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] 0.3
+    }
+    set i 0
+    foreach net $trunks {
+        set tx [expr {$trunk_x0 + 0.9 * $i}]
+        set ys $::trunk_span($net)
+        set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.3}]
+        set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
+        if {$net in $ports} { set y2 $top }
+        if {$net in $ports && $net ni $top_ports} { set y1 $bottom }
+        vwire metal3 $tx $y1 $y2 0.4
+        if {$net in $ports} { text $net $tx [expr {$top - 0.3}] metal3 }
+        incr i
+    }
+}
+
+# ---------------------------------------------------------------------------
+# Conveyor
+
+load healm_conveyor
+select top cell
+erase *
+set pins {}
+array unset trunk_span
+
+set conveyor_ports {VDD VSS IN OUT X VF1 VF2 PB NB NC PC VFOL RST RST_N}
+# quiet lines between signal trunks
+set conveyor_trunks {IN VDD OUT VSS X PB D NB G NC FGI PC FGO VFOL MD VF1 PCG VF2 RST RST_N}
+
+# Channels from the bottom: N drains and sources; N gates | P drains and sources;
+# P gates | capacitor row 1; capacitor row 2
+channel c0 0 {VFOL G PCG PC FGO FGI MD RSF RFD RSD SX X D VSS VDD}
+set n_base [expr {[channel_top c0] + 0.6}]
+set row_height 23.5
+channel c1 [expr {$n_base + $row_height}] {RST RST_N NB NC G D/gate \
+    VDD D MID MD X OUT G/p VFOL/p PCG PC}
+set p_base [expr {[channel_top c1] + 0.6}]
+channel c2 [expr {$p_base + $row_height}] {PB FGI FGO PC PCG RST_N RST \
+    IN G/cap D/cap FGI/cap VF1}
+set cap1_base [expr {[channel_top c2] + 1.6}]
+set cap2_base [expr {$cap1_base + 21.5}]
+set cap2_top [expr {$cap2_base + 21.0}]
+channel c3 [expr {$cap2_top + 1.6}] {D G FGO VF2 VSS}
+set conveyor_top [expr {[channel_top c3] + 0.5}]
+
+set x0 [expr {0.9 * [llength $conveyor_trunks] + 1.5}]
+
+# nfet row: follower, X sink and its cascode, reset sink, switches
+set below c0
+set above c1
+set x [mos XM1 nfet follower {D G X} $x0 $n_base {viagl 100}]
+ring_tap VSS
+set x [mos XNC1 nfet x_cascode {X NC SX} $x $n_base]
+set x [mos XNS1 nfet x_sink {SX NB VSS} $x $n_base]
+set x [mos XNS2 nfet x_sink {SX NB VSS} $x $n_base]
+set x [mos XNC2 nfet x_cascode {X NC SX} $x $n_base]
+set x [mos XRS nfet reset_sink {RSD NB VSS} $x $n_base]
+set x [mos XRSS nfet sink_switch {MD RST RSD} $x $n_base]
+set x [mos XRFB nfet follower_bias {RFD NB VSS} $x $n_base]
+set x [mos XRFS nfet follower_switch {RSF RST RFD} $x $n_base]
+set x [mos XSI nfet fg_switch {FGI RST RSF} $x $n_base]
+set x [mos XSO nfet fg_switch {FGO RST MD} $x $n_base]
+set x [mos XSGN nfet gate_switch_n {G RST VFOL} $x $n_base]
+set x [mos XPCN nfet cascode_switch {PC RST_N PCG} $x $n_base]
+
+# reset follower in its own p-well inside deep n-well; its ring is RSF and the n-well ring is VDD
+set x [expr {$x + 2.2}]
+# Short fingers get gate contacts at both ends, in the way of the stubs, so its fingers are
+# drawn as single-finger devices in parallel.
+lassign $size(reset_follower) w l nf
+set finger [dict create w [expr {$w / $nf}] nf 1]
+set x [mos XRF nfet reset_follower {VDD D/gate RSF} $x [expr {$n_base + 2.2}] [dict merge $finger {viagl 100}]]
+ring_tap RSF
+lassign $ring rx1 ry1
+for {set k 1} {$k < $nf} {incr k} {
+    set x [mos XRF nfet reset_follower {VDD D/gate RSF} $x [expr {$n_base + 2.2}] $finger]
+}
+lassign $ring - - rx2 ry2
+set g 0.3
+set d [expr {$g + 1.03}]
+set n [expr {$d + 0.4}]
+rect dnwell [expr {$rx1 - $d}] [expr {$ry1 - $d}] [expr {$rx2 + $d}] [expr {$ry2 + $d}]
+rect nwell [expr {$rx1 - $n}] [expr {$ry1 - $n}] [expr {$rx2 + $n}] [expr {$ry1 - $g}]
+rect nwell [expr {$rx1 - $n}] [expr {$ry2 + $g}] [expr {$rx2 + $n}] [expr {$ry2 + $n}]
+rect nwell [expr {$rx1 - $n}] [expr {$ry1 - $n}] [expr {$rx1 - $g}] [expr {$ry2 + $n}]
+rect nwell [expr {$rx2 + $g}] [expr {$ry1 - $n}] [expr {$rx2 + $n}] [expr {$ry2 + $n}]
+set t1 0.6
+set t2 0.94
+rect nsubdiff [expr {$rx1 - $t2}] [expr {$ry1 - $t2}] [expr {$rx2 + $t2}] [expr {$ry1 - $t1}]
+rect nsubdiff [expr {$rx1 - $t2}] [expr {$ry2 + $t1}] [expr {$rx2 + $t2}] [expr {$ry2 + $t2}]
+rect nsubdiff [expr {$rx1 - $t2}] [expr {$ry1 - $t2}] [expr {$rx1 - $t1}] [expr {$ry2 + $t2}]
+rect nsubdiff [expr {$rx2 + $t1}] [expr {$ry1 - $t2}] [expr {$rx2 + $t2}] [expr {$ry2 + $t2}]
+set tc [expr {($t1 + $t2) / 2.0}]
+vwire nsubdiffcont [expr {$rx1 - $tc}] [expr {$ry1 - $tc + 0.3}] [expr {$ry2 + $tc - 0.3}] 0.17
+vwire locali [expr {$rx1 - $tc}] [expr {$ry1 - $tc + 0.2}] [expr {$ry2 + $tc - 0.2}] 0.17
+vwire mcon [expr {$rx1 - $tc}] [expr {$ry1 - $tc + 0.3}] [expr {$ry2 + $tc - 0.3}] 0.17
+vwire metal1 [expr {$rx1 - $tc}] [expr {$ry1 - $tc + 0.24}] [expr {$ry2 + $tc - 0.24}] 0.23
+pin VDD $below [expr {$rx1 - $tc}] [expr {$ry1 - $tc + 0.3}] metal1
+
+# pfet row: node-D source, MI and MO units interdigitated, cascodes, switches
+set below c1
+set above c2
+set x [mos XPD pfet node_d_source {D PB VDD} $x0 $p_base {viagl 100}]
+ring_tap VDD
+foreach unit {I1 O1 O2 I2 I3 O3 O4 I4 I5 O5 O6 I6 I7 O7 O8 I8} {
+    if {[string index $unit 0] eq "I"} {
+        set x [mos XM$unit pfet mirror_unit {MID FGI VDD} $x $p_base]
+    } else {
+        set x [mos XM$unit pfet mirror_unit {MD FGO VDD} $x $p_base]
+    }
+}
+set x [mos XMIC pfet mirror_cascode {X PC MID} $x $p_base]
+set x [mos XMC pfet mirror_cascode {OUT PCG MD} $x $p_base]
+set x [mos XSGP pfet gate_switch_p {G/p RST_N VFOL/p} $x $p_base]
+set x [mos XPCP pfet cascode_switch {PC RST PCG} $x $p_base]
+set x [mos XPCH pfet cascode_switch {VDD RST_N PCG} $x $p_base]
+
+# capacitor rows: the FG pairs side by side, stubs down into c2 and up into c3
+set x [expr {$x0 + 1.0}]
+set x [mim XCDI node_d_cap D/cap FGI/cap $x $cap1_base c2]
+set x [mim XCFI control_cap VF1 FGI/cap [expr {$x + 1.5}] $cap1_base c2]
+set x [mim XC1 input_cap IN G/cap [expr {$x + 1.5}] $cap1_base c2]
+set x [expr {$x0 + 1.0}]
+set x [mim XCDO node_d_cap D FGO $x $cap2_base c3]
+set x [mim XCFO control_cap VF2 FGO [expr {$x + 1.5}] $cap2_base c3]
+set x [mim XC2 gate_cap G VSS [expr {$x + 1.5}] $cap2_base c3]
+set x [mim XCD loop_cap D VSS [expr {$x + 1.5}] $cap2_base c3]
+
+set conveyor_bottom -0.5
+route $conveyor_trunks 0.5 $conveyor_ports {IN OUT X} $conveyor_bottom $conveyor_top
+save healm_conveyor
+gds write healm_conveyor
