@@ -210,49 +210,62 @@ proc mim {name role top bottom x y stub_channel} {
     expr {$x + $bx2 - $bx1}
 }
 
-# Paint every stub and track of the pins collected, and the trunks of the nets listed
-proc route {trunks trunk_x0 ports top_ports bottom top} {
-    array unset branch
+# Paint every stub and track of the pins collected, and the trunk of each net in the
+# trunk list (net, x); a track key NET/ZONE is one more track of NET in the same channel.
+proc route {trunks} {
+    array unset ::span
+    array unset ::trunk_span
+    set branch [dict create]
     foreach p $::pins {
         lassign $p net chan x y layer
         set ty [track $chan $net]
-        if {$layer eq "metal1"} {
-            set end [expr {$ty < $y ? $ty - 0.2 : $ty + 0.2}]
-            vwire metal1 $x $y $end 0.23
-            via1 $x $ty
-        } else {
-            set end [expr {$ty < $y ? $ty - 0.3 : $ty + 0.3}]
-            vwire metal4 $x $y $end 0.5
-            via3 $x $ty
-            via2 $x $ty
+        switch $layer {
+            metal1 {
+                vwire metal1 $x $y [expr {$ty < $y ? $ty - 0.2 : $ty + 0.2}] 0.23
+                via1 $x $ty
+            }
+            metal3 {
+                vwire metal3 $x $y [expr {$ty < $y ? $ty - 0.3 : $ty + 0.3}] 0.4
+                via2 $x $ty
+            }
+            metal4 {
+                vwire metal4 $x $y [expr {$ty < $y ? $ty - 0.3 : $ty + 0.3}] 0.5
+                via3 $x $ty
+                via2 $x $ty
+            }
         }
-        lappend branch($chan,$net) $x
+        dict lappend branch $chan,$net $x
     }
-    foreach key [array names branch] {
+    dict for {key xs} $branch {
         lassign [split $key ,] chan net
-        set xs $branch($key)
-        set i [lsearch -exact $trunks [lindex [split $net /] 0]]
-        if {$i >= 0} {
-            set tx [expr {$trunk_x0 + 0.9 * $i}]
+        set base [lindex [split $net /] 0]
+        set ty [track $chan $net]
+        if {[dict exists $trunks $base]} {
+            set tx [dict get $trunks $base]
             lappend xs $tx
-            via2 $tx [track $chan $net]
-            lappend ::trunk_span([lindex $trunks $i]) [track $chan $net]
+            via2 $tx $ty
+            lappend ::trunk_span($base) $ty
         }
-        hwire metal2 [track $chan $net] [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] \
-            [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] 0.3
+        set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
+        set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]
+        hwire metal2 $ty $x1 $x2 0.3
+        set ::span($chan,$net) [list $x1 $x2 $ty]
     }
-    set i 0
-    foreach net $trunks {
-        set tx [expr {$trunk_x0 + 0.9 * $i}]
+    dict for {net tx} $trunks {
         set ys $::trunk_span($net)
         set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.3}]
         set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
-        if {$net in $ports} { set y2 $top }
-        if {$net in $ports && $net ni $top_ports} { set y1 $bottom }
         vwire metal3 $tx $y1 $y2 0.4
-        if {$net in $ports} { text $net $tx [expr {$top - 0.3}] metal3 }
-        incr i
+        set ::trunk_span($net) [list $y1 $y2]
     }
+}
+
+# Trunk positions of a band, at a 0.9 um pitch from x0
+proc band {nets x0} {
+    set trunks [dict create]
+    set i 0
+    foreach net $nets { dict set trunks $net [expr {$x0 + 0.9 * $i}]; incr i }
+    return $trunks
 }
 
 # ---------------------------------------------------------------------------
@@ -367,7 +380,160 @@ set x [mim XCFO control_cap VF2 FGO [expr {$x + 1.5}] $cap2_base c3]
 set x [mim XC2 gate_cap G VSS [expr {$x + 1.5}] $cap2_base c3]
 set x [mim XCD loop_cap D VSS [expr {$x + 1.5}] $cap2_base c3]
 
+# Port trunks run to the cell's top edge, and all but IN, OUT and X to its bottom edge too,
+# where the conveyor below joins them.
 set conveyor_bottom -0.5
-route $conveyor_trunks 0.5 $conveyor_ports {IN OUT X} $conveyor_bottom $conveyor_top
+set conveyor_band [band $conveyor_trunks 0.5]
+route $conveyor_band
+foreach net $conveyor_ports {
+    set tx [dict get $conveyor_band $net]
+    lassign $trunk_span($net) y1
+    if {$net ni {IN OUT X}} { set y1 $conveyor_bottom }
+    vwire metal3 $tx $y1 $conveyor_top 0.4
+    text $net $tx [expr {$conveyor_top - 0.3}] metal3
+}
+select top cell
+lassign [select bbox] - - conveyor_width
+set conveyor_width [expr {$conveyor_width / 200.0}]
 save healm_conveyor
 gds write healm_conveyor
+
+# ---------------------------------------------------------------------------
+# Core: conveyor quad, resistor array above it, K IB reference and plate switches below
+
+load healm_core
+select top cell
+erase *
+set pins {}
+
+# Stack from the bottom: reference nfets, reference pfets, reference capacitors, channel B
+# under the quad, the quad, channel T, the resistor array. Everything lies clear of the origin,
+# where the generators draw.
+set core_trunks {XB VSS XN VDD OUTP NB OUTN NC PLA RST PLB VF1 DU FGU VF2 FGK DK}
+set left 40.0
+set band_x0 [expr {$left + $conveyor_width + 2.5}]
+set core_band [band $core_trunks $band_x0]
+set band_x1 [expr {$band_x0 + 0.9 * ([llength $core_trunks] - 1)}]
+set right [expr {$band_x1 + 2.5 + $conveyor_width}]
+set kx [expr {$band_x1 + 2.5}]
+
+channel k0 40 {FGU FGK DU SU SK SP SN DK OUTP OUTN VSS PLA PLB TUNN TUNP}
+set kn_base [expr {[channel_top k0] + 0.6}]
+channel k1 [expr {$kn_base + $row_height}] {RST NB NC DK/gate TUNE_N PLATE VDD/gate VSS/gate \
+    VDD DU/p DK/p}
+set kp_base [expr {[channel_top k1] + 0.6}]
+channel k2 [expr {$kp_base + 19.5}] {FGU FGK DU/cap FGU/cap VF1}
+set kcap1_base [expr {[channel_top k2] + 1.6}]
+set kcap2_base [expr {$kcap1_base + 21.5}]
+channel b [expr {$kcap2_base + 21.0 + 1.6}] {DU/cap FGK/cap VF2/cap \
+    VDD VSS VF1 VF2 PB NB NC PC VFOL RST RST_N PLB EB XB INN OUTN XN}
+set quad_bottom [expr {[channel_top b] + 0.5}]
+set middle [expr {$quad_bottom + 0.5 + $conveyor_top}]
+set quad_top [expr {$middle + 0.5 + $conveyor_top}]
+channel t [expr {$quad_top + 0.5}] {INP OUTP XP PLA E XA XB XN CT VSS}
+set r_base [expr {[channel_top t] + 0.6}]
+
+# reference nfets: DU sink, K IB diode with its copies to the outputs beside it, FG switches,
+# replica plate switches (B's copy mirrors A's loading)
+set below k0
+set above k1
+set x [mos XUC nfet k_cascode {DU NC SU} $kx $kn_base {viagl 100}]
+ring_tap VSS
+set x [mos XUS nfet k_sink {SU NB VSS} $x $kn_base]
+set x [mos XKPC nfet k_cascode {OUTP NC SP} $x $kn_base]
+set x [mos XKP nfet k_sink {SP DK/gate VSS} $x $kn_base]
+set x [mos XKD nfet k_sink {SK DK/gate VSS} $x $kn_base]
+set x [mos XKN nfet k_sink {SN DK/gate VSS} $x $kn_base]
+set x [mos XKNC nfet k_cascode {OUTN NC SN} $x $kn_base]
+set x [mos XKDC nfet k_cascode {DK NC SK} $x $kn_base]
+set x [mos XSU nfet unit_fg_switch {FGU RST DU} $x $kn_base]
+set x [mos XSK nfet unit_fg_switch {FGK RST DU} $x $kn_base]
+set x [mos XPAN nfet plate_switch {PLA TUNE_N TUNN} $x $kn_base]
+set x [mos XPAP nfet plate_switch {PLA PLATE TUNP} $x $kn_base]
+set x [mos XPBN nfet plate_switch {PLB VDD/gate TUNN} $x $kn_base]
+set x [mos XPBP nfet plate_switch {PLB VSS/gate TUNP} $x $kn_base]
+
+# unit FG mirror, input and output units interdigitated
+set below k1
+set above k2
+set x $kx
+foreach unit {I1 O1 O2 I2 I3 O3 O4 I4 I5 O5 O6 I6 I7 O7 O8 I8} {
+    set extra [expr {$x == $kx ? {viagl 100} : {}}]
+    if {[string index $unit 0] eq "I"} {
+        set x [mos XU$unit pfet mirror_unit {DU/p FGU VDD} $x $kp_base $extra]
+    } else {
+        set x [mos XU$unit pfet mirror_unit {DK/p FGK VDD} $x $kp_base $extra]
+    }
+    if {$unit eq "I1"} { ring_tap VDD }
+}
+
+set x [mim XCDU node_d_cap DU/cap FGU/cap $kx $kcap1_base k2]
+mim XCFU control_cap VF1 FGU/cap [expr {$x + 1.5}] $kcap1_base k2
+set x [mim XCDK node_d_cap DU/cap FGK/cap $kx $kcap2_base b]
+mim XCFK control_cap VF2/cap FGK/cap [expr {$x + 1.5}] $kcap2_base b
+
+# Resistor array: dummy, R1 to R4, RA, RB, R5 to R8, dummy, one ring. Main and replica
+# share the centre, and each unit's bottom end is its stub into channel T.
+lassign $size(resistor) w l
+set params [dict merge [sky130::sky130_fd_pr__res_high_po_1p41_defaults] \
+    [dict create w $w l $l nx 12 viagl 100]]
+set s [measure resistors sky130_fd_pr__res_high_po_1p41 $params]
+lassign [dict get $s ring] rx1 ry1 rx2 ry2
+lassign [dict get $s contacts] cx1 cy1 cx2 cy2
+set ox [expr {($left + $right) / 2.0 - ($rx1 + $rx2) / 2.0}]
+set oy [expr {$r_base - $ry1}]
+draw sky130_fd_pr__res_high_po_1p41 $params $s $ox $oy
+set pitch [expr {($cx2 - $cx1 - $w) / 11.0}]
+proc unit_x {k} { expr {$::ox + $::cx1 + $::w / 2.0 + $k * $::pitch} }
+set top_pad [expr {$oy + $cy2 - 1.0}]
+set bottom_pad [expr {$oy + $cy1 + 1.0}]
+foreach {a b} {1 2 3 4 5 6 7 8 9 10} {
+    hwire metal1 $top_pad [unit_x $a] [unit_x $b] 1.0
+}
+foreach {a b} {2 3 8 9} {
+    hwire metal1 $bottom_pad [unit_x $a] [unit_x $b] 1.0
+}
+foreach k {0 11} {
+    vwire metal1 [unit_x $k] $bottom_pad $top_pad 0.5
+    pin VSS t [unit_x $k] $bottom_pad metal1
+}
+foreach {k net} {1 XP 4 CT 5 XA 6 XB 7 CT 10 XN} {
+    pin $net t [unit_x $k] $bottom_pad metal1
+}
+pin VSS t [expr {$ox + $rx1 + 0.085}] [expr {$oy + $ry1 + 0.5}] metal1
+
+# Conveyor quad: main P and N on one diagonal, replica A and B on the other. Each conveyor's
+# trunks for IN, OUT and X end at the quad's outer edge.
+set placements [list \
+    XCP 0   $left  [expr {$middle + 0.5}] {INP OUTP XP} \
+    XCA h   $right [expr {$middle + 0.5}] {PLA E XA} \
+    XCB v   $left  [expr {$middle - 0.5}] {PLB EB XB} \
+    XCN 180 $right [expr {$middle - 0.5}] {INN OUTN XN}]
+set shared {VDD VSS VF1 VF2 PB NB NC PC VFOL RST RST_N}
+foreach {name orient x y own} $placements {
+    box values [grid $x] [grid $y] [grid $x] [grid $y]
+    getcell healm_conveyor $orient child 0 0 parent [grid $x] [grid $y]
+    identify $name
+    select clear
+    set mx [expr {$orient in {h 180} ? -1 : 1}]
+    set top_side [expr {$orient in {0 h}}]
+    set edge [expr {$top_side ? $quad_top - 0.3 : $quad_bottom + 0.3}]
+    set chan [expr {$top_side ? "t" : "b"}]
+    set nets [expr {$top_side ? {IN OUT X} : [concat {IN OUT X} $shared]}]
+    foreach net $nets {
+        set core_net [expr {$net in {IN OUT X} ? [lindex $own [lsearch {IN OUT X} $net]] : $net}]
+        pin $core_net $chan [expr {$x + $mx * [dict get $conveyor_band $net]}] $edge metal3
+    }
+}
+
+route $core_band
+
+set core_ports {VDD b VSS b INP t INN b OUTP t OUTN b TUNP k0 TUNN k0 E t EB b VF1 b VF2 b \
+    PB b NB b NC b PC b VFOL b RST b RST_N b TUNE_N k1 PLATE k1}
+foreach {net chan} $core_ports {
+    lassign $span($chan,$net) x1 x2 y
+    text $net [expr {$x1 + 0.15}] $y metal2
+}
+
+save healm_core
+gds write healm_core
