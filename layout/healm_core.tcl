@@ -395,6 +395,7 @@ foreach net $conveyor_ports {
 select top cell
 lassign [select bbox] - - conveyor_width
 set conveyor_width [expr {$conveyor_width / 200.0}]
+property FIXED_BBOX {}
 save healm_conveyor
 gds write healm_conveyor
 
@@ -535,5 +536,7 @@ foreach {net chan} $core_ports {
     text $net [expr {$x1 + 0.15}] $y metal2
 }
 
+property FIXED_BBOX {}
 save healm_core
 gds write healm_core
+quit -noprompt
