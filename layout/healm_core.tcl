@@ -79,7 +79,7 @@ proc extent {layers} {
 }
 
 # Kit generators: measure a device in a scratch cell once, then draw it into the edit cell.
-# A measured device records its ring, diffusion stripes, gate pads and wells relative to its origin.
+# A measured device records its ring, diffusion stripes and gate pads relative to its origin.
 
 array set shape {}
 
@@ -87,6 +87,25 @@ proc mos_params {type role extra} {
     lassign $::size($role) w l nf
     dict merge [sky130::sky130_fd_pr__${type}_01v8_defaults] \
         [dict create w [expr {$w / $nf}] l $l nf $nf botc 0] $extra
+}
+
+# Row and capacitor-row heights follow the size table: tallest finger or plate, ring and margin
+proc row_height {roles} {
+    set h 0
+    foreach role $roles {
+        lassign $::size($role) w l nf
+        set h [expr {max($h, $w / $nf)}]
+    }
+    expr {$h + 3.5}
+}
+
+proc cap_row_height {roles} {
+    set h 0
+    foreach role $roles {
+        lassign $::size($role) w l
+        set h [expr {max($h, $w, $l)}]
+    }
+    expr {$h + 2.8}
 }
 
 proc measure {key generator params} {
@@ -285,15 +304,16 @@ set conveyor_trunks {IN VDD OUT VSS X PB D NB G NC FGI PC FGO VFOL MD VF1 PCG VF
 # P gates | capacitor row 1; capacitor row 2
 channel c0 0 {VFOL G PCG PC FGO FGI MD RSF RFD RSD SX X D VSS VDD}
 set n_base [expr {[channel_top c0] + 0.6}]
-set row_height 23.5
-channel c1 [expr {$n_base + $row_height}] {RST RST_N NB NC G D/gate \
+set n_height [row_height {follower x_sink x_cascode reset_sink follower_bias sink_switch}]
+set p_height [row_height {node_d_source mirror_unit mirror_cascode gate_switch_p}]
+channel c1 [expr {$n_base + $n_height}] {RST RST_N NB NC G D/gate \
     VDD D MID MD X OUT G/p VFOL/p PCG PC}
 set p_base [expr {[channel_top c1] + 0.6}]
-channel c2 [expr {$p_base + $row_height}] {PB FGI FGO PC PCG RST_N RST \
+channel c2 [expr {$p_base + $p_height}] {PB FGI FGO PC PCG RST_N RST \
     IN G/cap D/cap FGI/cap VF1}
 set cap1_base [expr {[channel_top c2] + 1.6}]
-set cap2_base [expr {$cap1_base + 21.5}]
-set cap2_top [expr {$cap2_base + 21.0}]
+set cap2_base [expr {$cap1_base + [cap_row_height {node_d_cap control_cap input_cap}]}]
+set cap2_top [expr {$cap2_base + [cap_row_height {node_d_cap control_cap gate_cap loop_cap}]}]
 channel c3 [expr {$cap2_top + 1.6}] {D G FGO VF2 VSS}
 set conveyor_top [expr {[channel_top c3] + 0.5}]
 
@@ -420,13 +440,13 @@ set kx [expr {$band_x1 + 2.5}]
 
 channel k0 40 {FGU FGK DU SU SK SP SN DK OUTP OUTN VSS PLA PLB TUNN TUNP}
 set kn_base [expr {[channel_top k0] + 0.6}]
-channel k1 [expr {$kn_base + $row_height}] {RST NB NC DK/gate TUNE_N PLATE VDD/gate VSS/gate \
+channel k1 [expr {$kn_base + [row_height {k_sink k_cascode plate_switch unit_fg_switch}]}] {RST NB NC DK/gate TUNE_N PLATE VDD/gate VSS/gate \
     VDD DU/p DK/p}
 set kp_base [expr {[channel_top k1] + 0.6}]
-channel k2 [expr {$kp_base + 19.5}] {FGU FGK DU/cap FGU/cap VF1}
+channel k2 [expr {$kp_base + [row_height {mirror_unit}]}] {FGU FGK DU/cap FGU/cap VF1}
 set kcap1_base [expr {[channel_top k2] + 1.6}]
-set kcap2_base [expr {$kcap1_base + 21.5}]
-channel b [expr {$kcap2_base + 21.0 + 1.6}] {DU/cap FGK/cap VF2/cap \
+set kcap2_base [expr {$kcap1_base + [cap_row_height {node_d_cap control_cap}]}]
+channel b [expr {$kcap2_base + [cap_row_height {node_d_cap control_cap}] + 1.6}] {DU/cap FGK/cap VF2/cap \
     VDD VSS VF1 VF2 PB NB NC PC VFOL RST RST_N PLB EB XB INN OUTN XN}
 set quad_bottom [expr {[channel_top b] + 0.5}]
 set middle [expr {$quad_bottom + 0.5 + $conveyor_top}]
