@@ -17,7 +17,7 @@ Healm is a power-gated, replica-tuned transconductor macro in SKY130 for continu
 
 ## Results
 
-Every figure is from the schematic: transistors with junction areas and estimated wire loads, the sequencer as synthesised kit cells, and no layout yet. They come from `signoff run signoff/healm.toml` inside `.ci/run` on a fresh clone of these sources (34.5 minutes on 8 cores for the whole of CI, over its 30-minute target: see signoff/pending and the notes on CI time). Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, R and C high) and ff_hot (1.98 V, 125 C, R and C low). The specification's mismatch rows take 10 fixed seeds at tt; the project adds gm_20_mismatch_ss_cold, the same 10 seeds at ss_cold. The rows marked "extracted core" in the specification are judged on the schematic until the core is drawn.
+Every figure is from the schematic: transistors with junction areas and estimated wire loads, the sequencer as synthesised kit cells, and no layout yet. They come from `signoff run signoff/healm.toml` inside `.ci/run` on a fresh clone of these sources (34.5 minutes on 8 cores for the whole of CI, over its 30-minute target: see signoff/pending and the notes on CI time). Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, R and C high) and ff_hot (1.98 V, 125 C, R and C low). The specification's mismatch rows take 10 fixed seeds at tt; the project adds gm_20_mismatch_ss_cold, the same 10 seeds at ss_cold. The rows marked "extracted core" in the specification are judged on the schematic until the drawn core replaces it in signoff/healm.toml. The table predates the drawn core: its runs had the estimated wire loads that the core's netlists no longer carry.
 
 | Row | Limit | Least | Greatest | Worst at | Status |
 |---|---|---|---|---|---|
@@ -54,7 +54,7 @@ On a fresh machine with the tools below, two commands do everything:
 | `make demo` | builds the sequencer netlist, wakes the whole circuit through the sequencer at tt and prints its Gm, READY time, VF2 and E |
 | `make test` | the project's tests: measurement scripts (pytest) and sequencer logic (Icarus on RTL and gates, ngspice on the transistor netlist). `.ci/run` calls it as `make -j4 test` |
 
-`make signoff` runs `signoff run signoff/healm.toml`, every bench at every corner. `make cpu-times` records the CPU time of each bench at tt. The design-review runs too long for CI are make targets whose results doc/design_review.rst records: `make review-r1` (open-loop VF2 sweep), `make review-r2` (100 mismatch seeds, sigma of Gm), `make review-r3` (50 mV differential at release, every corner) and `make review-r5` (wake-up after 50 us of SLEEP, every corner).
+`make layout` draws the signal core from layout/healm_core.tcl into build/layout/, and `signoff run signoff/healm_core.toml` checks its DRC, LVS and extraction and runs the core's own row (doc/layout.rst). `make signoff` runs `signoff run signoff/healm.toml`, every bench at every corner. `make cpu-times` records the CPU time of each bench at tt. The design-review runs too long for CI are make targets whose results doc/design_review.rst records: `make review-r1` (open-loop VF2 sweep), `make review-r2` (100 mismatch seeds, sigma of Gm), `make review-r3` (50 mV differential at release, every corner) and `make review-r5` (wake-up after 50 us of SLEEP, every corner).
 
 ## Tools
 
@@ -66,20 +66,23 @@ On a fresh machine with the tools below, two commands do everything:
 | Icarus Verilog | the sequencer's logic tests |
 | Python 3 with numpy and pytest | measurement scripts and their tests |
 | tclsh | the sequencer's SPICE netlist writer |
+| Magic 8.3 | the core's layout, with the kit's device generators |
+| KLayout (Python module) | the layout picture in doc/ |
 
 ## Layout of the project
 
 | Path | Contents |
 |---|---|
 | circuits/ | one hand-written SPICE subcircuit a file: healm_conveyor, healm_core, healm_bias, healm_tune, healm_top |
+| layout/ | the Magic script that draws the signal core |
 | rtl/ | the sequencer, healm_seq.sv |
 | benches/ | ngspice decks for every row (func, gm, bw, thd, wake, drift, ipd, iact, stab), the headroom and design-review decks (vf2_sweep, release, wake_sleep) and a shared harness |
 | scripts/ | Gm, bandwidth, THD, settling and drift measurements, synthesis and netlist scripts |
 | tests/ | script tests, logic tests, block benches, planted faults |
 | signoff/ | the locked limits, the project's configuration and the pending list |
-| doc/ | circuit notes, design review table, headroom and CPU time |
+| doc/ | circuit notes, core layout, design review table, headroom and CPU time |
 | notes/ | one note for each design failure met, with its cause and fix |
 
 ## Status
 
-What is not met or not built yet is listed in signoff/pending, which CI prints. The core has no layout yet, the real-number model and the sequencer's own bench and flow are not built, so their rows stand there.
+What is not met or not built yet is listed in signoff/pending, which CI prints. The core is drawn but signoff/healm.toml still simulates its schematic, the real-number model and the sequencer's own bench and flow are not built, so their rows stand there.
