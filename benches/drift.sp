@@ -11,10 +11,10 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 save i(voutp) i(voutn) v(xdut.vf2)
-tran 5n 23.9u 3.4u
+tran 5n 23.2u 2.7u
 let iout = i(voutp) - i(voutn)
 wrdata drift.dat iout
-meas tran vf2_start find v(xdut.vf2) at=3.5u
-meas tran vf2_end find v(xdut.vf2) at=23.8u
+meas tran vf2_start find v(xdut.vf2) at=2.8u
+meas tran vf2_end find v(xdut.vf2) at=23.1u
 .endc
 .end

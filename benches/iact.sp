@@ -7,8 +7,8 @@ VINN inn_src 0 {vdd/2}
 .control
 set num_threads=1
 save i(vdd)
-tran 2n 4.0u 3.4u
-meas tran idd_avg avg i(vdd) from=3.5u to=4.0u
+tran 2n 3.3u 2.7u
+meas tran idd_avg avg i(vdd) from=2.8u to=3.3u
 let idd_ma = -idd_avg * 1e3
 print idd_ma
 .endc

@@ -10,29 +10,29 @@ Healm release with 50 mV differential, then common-mode moves and full swing
 .param itun=10u
 .include harness.sp
 
-VCM cm 0 pwl(0 {vdd/2} 3.45u {vdd/2} 3.46u {vdd/2+0.1} 5.6u {vdd/2+0.1} 5.61u {vdd/2-0.1})
-VOFS ofs 0 pwl(0 0.025 3.45u 0.025 3.46u 0)
-BINP inp_src 0 V = v(cm) + v(ofs) + (time > 3.6u ? 0.25*sin(2*pi*1e6*(time - 3.6u)) : 0)
-BINN inn_src 0 V = v(cm) - v(ofs) - (time > 3.6u ? 0.25*sin(2*pi*1e6*(time - 3.6u)) : 0)
+VCM cm 0 pwl(0 {vdd/2} 2.75u {vdd/2} 2.76u {vdd/2+0.1} 4.9u {vdd/2+0.1} 4.91u {vdd/2-0.1})
+VOFS ofs 0 pwl(0 0.025 2.75u 0.025 2.76u 0)
+BINP inp_src 0 V = v(cm) + v(ofs) + (time > 2.9u ? 0.25*sin(2*pi*1e6*(time - 2.9u)) : 0)
+BINN inn_src 0 V = v(cm) - v(ofs) - (time > 2.9u ? 0.25*sin(2*pi*1e6*(time - 2.9u)) : 0)
 
 .control
 set num_threads=1
 save v(xdut.xcore.xp) v(xdut.xcore.xn) v(xdut.xcore.xcp.g) v(xdut.xcore.xcn.g)
 + v(xdut.xcore.xcp.d) v(xdut.xcore.xcn.d)
-tran 2n 7.6u
+tran 2n 6.9u
 * at release, 0.6 us after PD falls
 meas tran g_p_release find v(xdut.xcore.xcp.g) at=1.1u
 meas tran g_n_release find v(xdut.xcore.xcn.g) at=1.1u
 * common mode up: highest gate, least follower drain-to-gate
-meas tran fg_max_p max v(xdut.xcore.xcp.g) from=3.45u to=5.6u
-meas tran fg_max_n max v(xdut.xcore.xcn.g) from=3.45u to=5.6u
+meas tran fg_max_p max v(xdut.xcore.xcp.g) from=2.75u to=4.9u
+meas tran fg_max_n max v(xdut.xcore.xcn.g) from=2.75u to=4.9u
 let dg_p = v(xdut.xcore.xcp.d) - v(xdut.xcore.xcp.g)
 let dg_n = v(xdut.xcore.xcn.d) - v(xdut.xcore.xcn.g)
-meas tran dg_min_p min dg_p from=3.45u to=5.6u
-meas tran dg_min_n min dg_n from=3.45u to=5.6u
+meas tran dg_min_p min dg_p from=2.75u to=4.9u
+meas tran dg_min_n min dg_n from=2.75u to=4.9u
 * common mode down: lowest X
-meas tran x_min_p min v(xdut.xcore.xp) from=5.6u to=7.6u
-meas tran x_min_n min v(xdut.xcore.xn) from=5.6u to=7.6u
+meas tran x_min_p min v(xdut.xcore.xp) from=4.9u to=6.9u
+meas tran x_min_n min v(xdut.xcore.xn) from=4.9u to=6.9u
 let fg_max = fg_max_p
 if fg_max_n > fg_max
   let fg_max = fg_max_n

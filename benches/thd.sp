@@ -2,9 +2,9 @@ Healm THD at 1 MHz and 1.0 Vpp differential, after a 0.1 V common-mode step
 .include harness.sp
 
 * common mode steps up 0.1 V after READY, then 0.25 V sine on each pin in antiphase
-VCM cm 0 pwl(0 {vdd/2} 3.45u {vdd/2} 3.46u {vdd/2+0.1})
-VINP inp_src cm sin(0 0.25 1meg 3.6u)
-VINN inn_src cm sin(0 -0.25 1meg 3.6u)
+VCM cm 0 pwl(0 {vdd/2} 2.75u {vdd/2} 2.76u {vdd/2+0.1})
+VINP inp_src cm sin(0 0.25 1meg 2.9u)
+VINN inn_src cm sin(0 -0.25 1meg 2.9u)
 
 .control
 set num_threads=1
@@ -12,7 +12,7 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 save i(voutp) i(voutn) v(xdut.xcore.xp) v(xdut.xcore.xcp.g)
-tran 2n 8.6u 4.5u 2n
+tran 2n 7.9u 3.8u 2n
 let iout = i(voutp) - i(voutn)
 wrdata thd.dat iout
 meas tran x_min min v(xdut.xcore.xp)

@@ -11,9 +11,9 @@ Healm open-loop VF2 sweep: incremental and DC mirror ratios of the main and repl
 .include harness.sp
 
 * nine VF2 levels, 0.5 us each, from 3.4 us; dv = -0.2 V to +0.2 V in 50 mV steps
-VDV dv 0 pwl(0 0 3.4u 0 3.401u -0.2 3.9u -0.2 3.901u -0.15 4.4u -0.15 4.401u -0.1
-+ 4.9u -0.1 4.901u -0.05 5.4u -0.05 5.401u 0 5.9u 0 5.901u 0.05 6.4u 0.05 6.401u 0.1
-+ 6.9u 0.1 6.901u 0.15 7.4u 0.15 7.401u 0.2 7.9u 0.2)
+VDV dv 0 pwl(0 0 2.7u 0 2.701u -0.2 3.2u -0.2 3.201u -0.15 3.7u -0.15 3.701u -0.1
++ 4.2u -0.1 4.201u -0.05 4.7u -0.05 4.701u 0 5.2u 0 5.201u 0.05 5.7u 0.05 5.701u 0.1
++ 6.2u 0.1 6.201u 0.15 6.7u 0.15 6.701u 0.2 7.2u 0.2)
 BVF2 xdut.vf2 0 V = v(xdut.vf1) + v(dv)
 * E is held at VE0, as the closed loop holds it; left free, E ran towards a rail at the
 * ends of the sweep and put replica A's output cascode out of saturation
@@ -21,9 +21,9 @@ BE xdut.e 0 V = v(xdut.ve0)
 
 * inputs at mid-supply through release; from 3.4 us, +50 mV from 0.2 us to 0.35 us of
 * each level and -50 mV for the rest of it (pulse period 0.5 us)
-VSQ sq 0 pulse(-1 1 3.6u 1n 1n 0.149u 0.5u)
-BINP inp_src 0 V = {vdd/2} + (time > 3.4u ? 0.05*v(sq) : 0)
-BINN inn_src 0 V = {vdd/2} - (time > 3.4u ? 0.05*v(sq) : 0)
+VSQ sq 0 pulse(-1 1 2.9u 1n 1n 0.149u 0.5u)
+BINP inp_src 0 V = {vdd/2} + (time > 2.7u ? 0.05*v(sq) : 0)
+BINN inn_src 0 V = {vdd/2} - (time > 2.7u ? 0.05*v(sq) : 0)
 
 .control
 set num_threads=1
@@ -34,7 +34,7 @@ save v(dv) i(voutp) i(voutn) v(ready)
 + @m.xdut.xcore.xca.xmo1.msky130_fd_pr__pfet_01v8[id]
 + @m.xdut.xcore.xcb.xmi1.msky130_fd_pr__pfet_01v8[id]
 + @m.xdut.xcore.xcb.xmo1.msky130_fd_pr__pfet_01v8[id]
-tran 2n 7.9u
+tran 2n 7.2u
 let imi = @m.xdut.xcore.xcp.xmi1.msky130_fd_pr__pfet_01v8[id]
 let imo = @m.xdut.xcore.xcp.xmo1.msky130_fd_pr__pfet_01v8[id]
 let imia = @m.xdut.xcore.xca.xmi1.msky130_fd_pr__pfet_01v8[id]
@@ -48,7 +48,7 @@ let worst_rep = 0
 let worst_dc = 0
 let k = 0
 while k < 9
-  let t0 = 3.4u + k*0.5u
+  let t0 = 2.7u + k*0.5u
   let tp1 = t0 + 0.28u
   let tp2 = t0 + 0.34u
   let tn1 = t0 + 0.43u

@@ -95,8 +95,10 @@ xmbd7 VFOL bn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps
 xmbd8 VFOL bn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * V_E0 buffer of VREF, same OTA with 12x output
-* Its gm of about 1.2 mS and 6 pF hold a 10 uA load step to about 10 mV. Input at
+* Its gm of about 1.2 mS and 12 pF hold a 10 uA load step to a few millivolts. Input at
 * 1.0 V leaves room for L=0.5 pfets here, which the 1.2 V VFOL input does not.
+* With 6 pF the output pole came too close to the mirror pole on ea, which carries 13 gates:
+* VE0 overshot a 50 mV step by 9.8 % at ss_cold, 0.9 % with 12 pF.
 xme1 ea VREF et VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xme2 eb VE0 et VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xme3 ea ea VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -129,6 +131,7 @@ xmed10 VE0 en VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps
 xmed11 VE0 en VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmed12 VE0 en VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xce0 VE0 VSS sky130_fd_pr__cap_mim_m3_1 w=55 l=55
+xce1 VE0 VSS sky130_fd_pr__cap_mim_m3_1 w=55 l=55
 
 * SLEEP pulls to the off rails
 xspb PB BIAS_EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -130,7 +130,7 @@ transistor netlist build/healm_seq.sp that every full-circuit bench simulates.
      - 1 clock later
      - CH free, plate A off TUNN; plate A on TUNP half a clock later
    * - READY
-     - 21 clocks later (2.8 us after PD falls)
+     - 14 clocks later (2.1 us after PD falls)
      - READY high, clock gated
 
 The kit flops glitch on the falling clock edge when ngspice integrates with its

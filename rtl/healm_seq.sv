@@ -33,7 +33,7 @@ module healm_seq (
     // Clocks spent in each state
     localparam int RESET_CLOCKS   = 4;
     localparam int RELEASE_CLOCKS = 1;
-    localparam int TUNE_CLOCKS    = 21;
+    localparam int TUNE_CLOCKS    = 14;
 
     logic       wake_meta;
     logic       wake;

@@ -11,7 +11,7 @@ module tb_order;
     localparam int BIAS_EDGE  = 2;
     localparam int FG_EDGE    = BIAS_EDGE + 4;
     localparam int TUNE_EDGE  = FG_EDGE + 1;
-    localparam int READY_EDGE = TUNE_EDGE + 21;
+    localparam int READY_EDGE = TUNE_EDGE + 14;
 
     // Gated clock pulses in one full wake, from the first clock in RESET to READY
     localparam int WAKE_PULSES = READY_EDGE - BIAS_EDGE;
