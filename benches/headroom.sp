@@ -7,6 +7,7 @@ VINN inn_src 0 {vdd/2}
 
 .control
 set num_threads=1
+save all @m.xdut.xcore.xca.xmo1.msky130_fd_pr__pfet_01v8[vdsat]
 tran 2n 3.5u 3.4u
 let vdd_node = v(vdd)
 meas tran supply find vdd_node at=3.45u
@@ -34,10 +35,13 @@ meas tran nb find v(xdut.nb) at=3.45u
 meas tran nc find v(xdut.nc) at=3.45u
 meas tran vfol find v(xdut.vfol) at=3.45u
 meas tran k_sink_gate find v(xdut.xcore.dk) at=3.45u
+let mo_vdsat_vector = abs(@m.xdut.xcore.xca.xmo1.msky130_fd_pr__pfet_01v8[vdsat])
+meas tran mo_vdsat_a find mo_vdsat_vector at=3.45u
 let d_headroom = supply - node_d
 let mo_vsd = supply - mo_drain
 let mo_vsd_a = supply - mo_drain_a
+let mo_margin_a = mo_vsd_a - mo_vdsat_a
 let mi_vsd = supply - mi_drain
-print d_headroom mo_vsd mo_vsd_a mi_vsd
+print d_headroom mo_vsd mo_vsd_a mi_vsd mo_margin_a
 .endc
 .end
