@@ -168,6 +168,7 @@ def crossing_row(root, corner, misses):
     headroom = run_figures(run_folder(headroom_out, "headroom", corner))
     where = f"headroom {corner}"
     mo_vsd_a = one(headroom, "mo_vsd_a", where)
+    mo_margin_a = one(headroom, "mo_margin_a", where)
     vf2 = one(headroom, "vf2", where)
     e_minus_ve0 = 1000 * (one(headroom, "node_e", where) - one(headroom, "ve0", where))
 
@@ -179,29 +180,29 @@ def crossing_row(root, corner, misses):
         blocks[bench] = run_figures(run_folder(out, bench, corner), echoed_only=True)
     floor = one(blocks["tune_block"], "vf2_e_low", f"tune_block {corner}")
 
-    cells += [f"{mo_vsd_a:.3f}", f"{vf2:.3f}", f"{vf2 - floor:.3f}", f"{e_minus_ve0:.1f}"]
+    cells += [f"{mo_vsd_a:.3f}", f"{mo_margin_a:.3f}", f"{vf2:.3f}", f"{vf2 - floor:.3f}", f"{e_minus_ve0:.1f}"]
     block_cells = [corner]
     for bench, name, _, scale, form in BLOCK_COLUMNS:
         block_cells.append(form.format(scale * one(blocks[bench], name, f"{bench} {corner}")))
-    return cells, block_cells, mo_vsd_a
+    return cells, block_cells, (mo_margin_a, mo_vsd_a)
 
 
 def crossings(args):
     misses = []
     circuit_rows, block_rows, headroom = [], [], []
     for corner in args.corners:
-        cells, block_cells, mo_vsd_a = crossing_row(args.root, corner, misses)
+        cells, block_cells, (mo_margin_a, mo_vsd_a) = crossing_row(args.root, corner, misses)
         circuit_rows.append(cells)
         block_rows.append(block_cells)
-        headroom.append((mo_vsd_a, corner))
-    least, where = min(headroom)
+        headroom.append((mo_margin_a, mo_vsd_a, corner))
+    least, vsd, where = min(headroom)
     circuit = markdown(["Crossing", "Gm at ITUN 5 uA (uS)", "Gm at ITUN 10 uA (uS)", "Gm at ITUN 20 uA (uS)",
-                        "READY (us)", "MO VSD, replica A (V)", "VF2 (V)", "VF2 above OTA floor (V)",
+                        "READY (us)", "MO VSD, replica A (V)", "MO VSD - VDSAT (V)", "VF2 (V)", "VF2 above OTA floor (V)",
                         "E - VE0 (mV)"], circuit_rows)
     block = markdown(["Crossing"] + [title for _, _, title, _, _ in BLOCK_COLUMNS], block_rows)
     text = (f"Whole circuit, signoff sim {args.config}, schematic. Gm rows as signoff judged them; "
             f"headroom at ITUN 20 uA, 0.2 us after READY\n\n{circuit}\n\n"
-            f"Least MO VSD in replica A: {least:.3f} V at {where}\n\n"
+            f"Least MO VSD - VDSAT in replica A: {least:.3f} V at {where}, with {vsd:.3f} V across MO\n\n"
             f"Block benches\n\n{block}")
     return text, misses
 

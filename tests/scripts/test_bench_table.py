@@ -22,7 +22,7 @@ def echoed(figures):
         f"{name} = {value}\n" for name, value in figures.items())
 
 
-def write_crossing(root, corner, gm=(20.3, 40.6, 81.2), mo_vsd_a=0.28, vf2=0.55, gm_status=0,
+def write_crossing(root, corner, gm=(20.3, 40.6, 81.2), mo_vsd_a=0.28, mo_margin_a=0.14, vf2=0.55, gm_status=0,
                    verdicts=("met", "met", "met")):
     stdout = ""
     for (row, itun), value, verdict in zip([("gm_20", "5u"), ("gm_40", "10u"), ("gm_80", "20u")], gm, verdicts):
@@ -31,7 +31,7 @@ def write_crossing(root, corner, gm=(20.3, 40.6, 81.2), mo_vsd_a=0.28, vf2=0.55,
         stdout += f"row {row}, {verdict} on the schematic: {value} uS (at least 1) at {corner} itun={itun}\n"
     (root / f"gm-{corner}.txt").write_text(stdout)
     (root / f"gm-{corner}.rc").write_text(f"{gm_status}\n")
-    headroom = (f"mo_vsd_a = {mo_vsd_a}\nvf2                 =  {vf2}\n"
+    headroom = (f"mo_vsd_a = {mo_vsd_a}\nmo_margin_a = {mo_margin_a}\nvf2                 =  {vf2}\n"
                 f"node_e              =  0.990\nve0                 =  0.996\n")
     write_run(root, "headroom", corner, corner, headroom)
     write_run(root, "bias_block", corner, corner, echoed(BIAS))
@@ -56,17 +56,17 @@ def test_crossing_table(run, tmp_path):
     assert result.returncode == 0, result.stderr
     cells = table_cells(result.stdout, CORNERS[0])
     assert cells[1:4] == ["20.30 met", "40.60 met", "81.20 met"]
-    assert cells[5:9] == ["0.280", "0.550", "0.290", "-6.0"]
+    assert cells[5:10] == ["0.280", "0.140", "0.550", "0.290", "-6.0"]
 
 
 def test_least_headroom_in_both_orders(run, tmp_path):
-    write_crossing(tmp_path, CORNERS[0], mo_vsd_a=0.31)
-    write_crossing(tmp_path, CORNERS[1], mo_vsd_a=0.22)
+    write_crossing(tmp_path, CORNERS[0], mo_vsd_a=0.20, mo_margin_a=0.11)
+    write_crossing(tmp_path, CORNERS[1], mo_vsd_a=0.22, mo_margin_a=0.08)
     first = crossings(run, *CORNERS)
     second = crossings(run, *CORNERS[::-1])
     for result in (first, second):
         assert result.returncode == 0, result.stderr
-        assert "Least MO VSD in replica A: 0.220 V at ff_cold_rc_high" in result.stdout
+        assert "Least MO VSD - VDSAT in replica A: 0.080 V at ff_cold_rc_high, with 0.220 V across MO" in result.stdout
 
 
 def test_missed_row_fails_and_is_listed(run, tmp_path):
