@@ -56,6 +56,8 @@ On a fresh machine with the tools below, two commands do everything:
 
 `make signoff` runs `signoff run signoff/healm.toml`, every bench at every corner. `make cpu-times` records the CPU time of each bench at tt. The design-review runs too long for CI are make targets whose results doc/design_review.rst records: `make review-r1` (open-loop VF2 sweep), `make review-r2` (100 mismatch seeds, sigma of Gm), `make review-r3` (50 mV differential at release, every corner) and `make review-r5` (wake-up after 50 us of SLEEP, every corner).
 
+Two more runs stay out of CI. `make -j3 blocks` runs the bias and tuning block benches (tests/blocks/) at the three corners and prints their figures. `make -j3 crossings` runs the gm, headroom and both block benches at the crossings of the specification's supply and temperature ranges, from benches/crossings.toml, and prints the table that doc/crossings.rst records.
+
 ## Tools
 
 | Tool | Use |
@@ -73,11 +75,11 @@ On a fresh machine with the tools below, two commands do everything:
 |---|---|
 | circuits/ | one hand-written SPICE subcircuit a file: healm_conveyor, healm_core, healm_bias, healm_tune, healm_top |
 | rtl/ | the sequencer, healm_seq.sv |
-| benches/ | ngspice decks for every row (func, gm, bw, thd, wake, drift, ipd, iact, stab), the headroom and design-review decks (vf2_sweep, release, wake_sleep) and a shared harness |
+| benches/ | ngspice decks for every row (func, gm, bw, thd, wake, drift, ipd, iact, stab), the headroom and design-review decks (vf2_sweep, release, wake_sleep), a shared harness, and the configurations of the block benches and the crossings, which CI does not run |
 | scripts/ | Gm, bandwidth, THD, settling and drift measurements, synthesis and netlist scripts |
 | tests/ | script tests, logic tests, block benches, planted faults |
 | signoff/ | the locked limits, the project's configuration and the pending list |
-| doc/ | circuit notes, design review table, headroom and CPU time |
+| doc/ | circuit notes, design review table, headroom, crossings and CPU time |
 | notes/ | one note for each design failure met, with its cause and fix |
 
 ## Status
