@@ -55,6 +55,11 @@ largest mirror current in the macro.
      - 0.294 / 0.232 / 0.218
      - 0.411 / 0.338 / 0.320
      - mirror device's VDSAT
+   * - MO VDSAT / MO VSD - VDSAT, replica A
+     - 0.150 / 0.133
+     - 0.136 / 0.082
+     - 0.172 / 0.148
+     - triode, where the tuning loop latches
    * - E / VE0
      - 0.996 / 0.997
      - 0.981 / 0.997
@@ -82,6 +87,9 @@ largest mirror current in the macro.
      - follower reset level
 
 The tightest points are at ss_cold. MO in replica A has 0.22 V across it at about
-170 uA, PC is already 0.11 V above VSS, and VF2 sits about 0.06 V above the OTA's output
-floor. E is 16 mV under VE0 there, about 1 % of 4 ITUN through R_E. X sits
-at 0.39 V, 0.01 V under its design level.
+170 uA, 0.08 V over the kit model's VDSAT for one unit, and PC is already 0.11 V above
+VSS. VF2 sits 0.08 V above the OTA's output floor, which the tuning block bench puts at
+0.207 V there (VF2 with E held at 0.92 V, ``make -j3 blocks``). E is 16 mV under VE0
+there, about 1 % of 4 ITUN through R_E. X sits at 0.39 V, 0.01 V under its design level.
+The same figures at the crossings of the supply and temperature ranges are in
+Crossings of the supply and temperature ranges, section Tuning loop latch.
