@@ -28,8 +28,10 @@ A case that no run covers yet is named as such and stands in signoff/pending.
        README, schematic). The open-loop VF2 sweep (benches/vf2_sweep.sp,
        ``make review-r1``, tt, schematic, E held at VE0): from 14 to 101 uS the
        replica's ratio agrees with the main pair's incremental ratio within
-       0.92 %, where the DC ratio is 11 % low to 50 % high. The crossings with
-       R high and cold and R low and hot are not run yet (pending).
+       0.92 %, where the DC ratio is 11 % low to 50 % high. At the crossings
+       (``make -j3 crossings``, schematic) gm_20 and gm_80 are met with R low
+       and cold (20.67 and 81.05 uS) and R high and hot (20.95 and 83.34 uS).
+       gm_20 misses at ss, 1.62 V, 125 C with R low (22.02 uS, pending).
    * - R2
      - Each three-unit FG mirror had 1.8 % to 2.3 % sigma in K, and the bench's
        10 MOhm on ITUN took a further 1.4 % at 5 uA. Worst case reached 10 % to 11.5 %.
