@@ -6,8 +6,8 @@ Healm Gm error split into the attenuation of the main pair and of the replica
 .param tpd=0.2u
 .include harness.sp
 
-VINP inp_src 0 pwl(0 {vdd/2} 3.0u {vdd/2} 3.01u {vdd/2+0.05} 3.4u {vdd/2+0.05} 3.41u {vdd/2-0.05})
-VINN inn_src 0 pwl(0 {vdd/2} 3.0u {vdd/2} 3.01u {vdd/2-0.05} 3.4u {vdd/2-0.05} 3.41u {vdd/2+0.05})
+VINP inp_src 0 pwl(0 {vdd/2} 2.3u {vdd/2} 2.31u {vdd/2+0.05} 2.7u {vdd/2+0.05} 2.71u {vdd/2-0.05})
+VINN inn_src 0 pwl(0 {vdd/2} 2.3u {vdd/2} 2.31u {vdd/2-0.05} 2.7u {vdd/2-0.05} 2.71u {vdd/2+0.05})
 
 .control
 set num_threads=1
@@ -16,7 +16,7 @@ save v(inp) v(inn) i(voutp) i(voutn) v(ready) v(xdut.vf2) v(xdut.e) v(xdut.ve0) 
 + v(xdut.xcore.xcp.g) v(xdut.xcore.xcn.g) v(xdut.xcore.xca.g) v(xdut.xcore.xcb.g)
 + @m.xdut.xcore.xcp.xmi1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xcn.xmi1.msky130_fd_pr__pfet_01v8[id]
 + @m.xdut.xcore.xca.xmi1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xcb.xmi1.msky130_fd_pr__pfet_01v8[id]
-tran 1n 3.76u 0 5n
+tran 1n 3.06u 0 5n
 
 * main pair between the gm deck's two input levels
 let vin = v(inp) - v(inn)
@@ -24,16 +24,16 @@ let iout = i(voutp) - i(voutn)
 let x_main = v(xdut.xcore.xp) - v(xdut.xcore.xn)
 let g_main = v(xdut.xcore.xcp.g) - v(xdut.xcore.xcn.g)
 let mi_main = @m.xdut.xcore.xcp.xmi1.msky130_fd_pr__pfet_01v8[id] - @m.xdut.xcore.xcn.xmi1.msky130_fd_pr__pfet_01v8[id]
-meas tran vin_a avg vin from=3.16u to=3.36u
-meas tran vin_b avg vin from=3.56u to=3.76u
-meas tran iout_a avg iout from=3.16u to=3.36u
-meas tran iout_b avg iout from=3.56u to=3.76u
-meas tran x_main_a avg x_main from=3.16u to=3.36u
-meas tran x_main_b avg x_main from=3.56u to=3.76u
-meas tran g_main_a avg g_main from=3.16u to=3.36u
-meas tran g_main_b avg g_main from=3.56u to=3.76u
-meas tran mi_main_a avg mi_main from=3.16u to=3.36u
-meas tran mi_main_b avg mi_main from=3.56u to=3.76u
+meas tran vin_a avg vin from=2.46u to=2.66u
+meas tran vin_b avg vin from=2.86u to=3.06u
+meas tran iout_a avg iout from=2.46u to=2.66u
+meas tran iout_b avg iout from=2.86u to=3.06u
+meas tran x_main_a avg x_main from=2.46u to=2.66u
+meas tran x_main_b avg x_main from=2.86u to=3.06u
+meas tran g_main_a avg g_main from=2.46u to=2.66u
+meas tran g_main_b avg g_main from=2.86u to=3.06u
+meas tran mi_main_a avg mi_main from=2.46u to=2.66u
+meas tran mi_main_b avg mi_main from=2.86u to=3.06u
 let gm_us = (iout_b - iout_a) / (vin_b - vin_a) * 1e6
 let a_main = (x_main_b - x_main_a) / (vin_b - vin_a)
 let gate_main = (g_main_b - g_main_a) / (vin_b - vin_a)
@@ -57,9 +57,9 @@ let a_ratio = a_main / a_rep
 * volt of X difference is four times the main pair's when both convert alike
 let conversion = ((mi_main_b - mi_main_a) / (x_main_b - x_main_a)) / ((mi_rep_after - mi_rep_before) / (x_rep_after - x_rep_before) / 4)
 
-meas tran vf2 find v(xdut.vf2) at=3.75u
-meas tran e find v(xdut.e) at=3.75u
-meas tran ve0 find v(xdut.ve0) at=3.75u
+meas tran vf2 find v(xdut.vf2) at=3.05u
+meas tran e find v(xdut.e) at=3.05u
+meas tran ve0 find v(xdut.ve0) at=3.05u
 let e_minus_ve0_mv = (e - ve0) * 1000
 print gm_us a_main a_rep a_ratio gate_main gate_rep conversion e_minus_ve0_mv
 .endc
