@@ -3,7 +3,8 @@
 # Device sizes: total W, L and fingers for transistors, W and L for capacitors and resistor units (um)
 array set size {
     follower         {48   1.5  4}
-    node_d_source    {40   1    2}
+    follower_cascode {48   0.5  4}
+    node_d_source    {80   2    4}
     x_sink           {20   1    1}
     x_cascode        {20   0.5  1}
     mirror_unit      {16   0.5  1}
@@ -213,6 +214,47 @@ proc ring_tap {net} {
     pin $net $::below [expr {$x1 + 0.085}] [expr {$y1 + 0.5}] metal1
 }
 
+# Four sides of a frame between offsets inner and outer around a box
+proc frame {layer x1 y1 x2 y2 inner outer} {
+    set a1 [expr {$x1 - $outer}]
+    set b1 [expr {$y1 - $outer}]
+    set a2 [expr {$x2 + $outer}]
+    set b2 [expr {$y2 + $outer}]
+    rect $layer $a1 $b1 $a2 [expr {$y1 - $inner}]
+    rect $layer $a1 [expr {$y2 + $inner}] $a2 $b2
+    rect $layer $a1 $b1 [expr {$x1 - $inner}] $b2
+    rect $layer [expr {$x2 + $inner}] $b1 $a2 $b2
+}
+
+# nfets whose bulk is their own source: one p-well ring on the bulk net inside deep n-well,
+# and an n-well ring on VDD tapped on its left side
+proc isolated {bulk x devices} {
+    set x [expr {$x + 2.2}]
+    set baseline [expr {$::n_base + 2.2}]
+    set first 1
+    foreach device $devices {
+        lassign $device name role nets extra
+        set x [mos $name nfet $role $nets $x $baseline $extra]
+        if {$first} {
+            ring_tap $bulk
+            lassign $::ring x1 y1
+            set first 0
+        }
+    }
+    lassign $::ring - - x2 y2
+    rect dnwell [expr {$x1 - 1.33}] [expr {$y1 - 1.33}] [expr {$x2 + 1.33}] [expr {$y2 + 1.33}]
+    frame nwell $x1 $y1 $x2 $y2 0.3 1.73
+    frame nsubdiff $x1 $y1 $x2 $y2 0.6 0.94
+    set tx [expr {$x1 - 0.77}]
+    vwire nsubdiffcont $tx [expr {$y1 - 0.47}] [expr {$y2 + 0.47}] 0.17
+    vwire locali $tx [expr {$y1 - 0.57}] [expr {$y2 + 0.57}] 0.17
+    vwire mcon $tx [expr {$y1 - 0.47}] [expr {$y2 + 0.47}] 0.17
+    vwire metal1 $tx [expr {$y1 - 0.53}] [expr {$y2 + 0.53}] 0.23
+    pin VDD $::below $tx [expr {$y1 - 0.47}] metal1
+    # the next device keeps the same distance on the right
+    expr {$x2 + 2.03}
+}
+
 proc mim {name role top bottom x y stub_channel} {
     lassign $::size($role) w l
     set params [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [dict create w $w l $l]]
@@ -297,33 +339,41 @@ set pins {}
 array unset trunk_span
 
 set conveyor_ports {VDD VSS IN OUT X VF1 VF2 PB NB NC PC VFOL RST RST_N}
-# quiet lines between signal trunks
-set conveyor_trunks {IN VDD OUT VSS X PB D NB G NC FGI PC FGO VFOL MD VF1 PCG VF2 RST RST_N}
+# Quiet lines stand between signal trunks and on both sides of each floating gate. The
+# floating gates take the inner end of the band, where their tracks are shortest.
+set conveyor_trunks {IN VDD OUT VSS X PB D NB MD VF1 RST PCG RST_N VF2 FGO PC FGI NC G VFOL}
 
 # Channels from the bottom: N drains and sources; N gates | P drains and sources;
-# P gates | capacitor row 1; capacitor row 2
-channel c0 0 {VFOL G PCG PC FGO FGI MD RSF RFD RSD SX X D VSS VDD}
+# P gates | capacitor row 1; capacitor row 2. Where a channel serves the rows on both sides,
+# the net at the boundary of its two groups (G in c1, FGI in c2) has one track for both.
+# Every floating-gate track has a quiet line on each side.
+channel c0 0 {PCG D1 X D SX RSD MD RSF RFD VDD FGI PC FGO VFOL G VSS}
 set n_base [expr {[channel_top c0] + 0.6}]
-set n_height [row_height {follower x_sink x_cascode reset_sink follower_bias sink_switch}]
+set n_height [row_height {follower follower_cascode x_sink x_cascode reset_sink follower_bias sink_switch}]
 set p_height [row_height {node_d_source mirror_unit mirror_cascode gate_switch_p}]
-channel c1 [expr {$n_base + $n_height}] {RST RST_N NB NC G D/gate \
-    VDD D MID MD X OUT G/p VFOL/p PCG PC}
+channel c1 [expr {$n_base + $n_height}] {RST RST_N NB NC D/gate VDD/gate G \
+    VFOL/p VDD D MID MD X OUT PCG PC}
 set p_base [expr {[channel_top c1] + 0.6}]
-channel c2 [expr {$p_base + $p_height}] {PB FGI FGO PC PCG RST_N RST \
-    IN G/cap D/cap FGI/cap VF1}
+channel c2 [expr {$p_base + $p_height}] {PB RST FGO PCG RST_N PC FGI \
+    VF1 G VSS D IN}
 set cap1_base [expr {[channel_top c2] + 1.6}]
-set cap2_base [expr {$cap1_base + [cap_row_height {node_d_cap control_cap input_cap}]}]
-set cap2_top [expr {$cap2_base + [cap_row_height {node_d_cap control_cap gate_cap loop_cap}]}]
-channel c3 [expr {$cap2_top + 1.6}] {D G FGO VF2 VSS}
+set cap2_base [expr {$cap1_base + [cap_row_height {input_cap gate_cap node_d_cap control_cap}]}]
+set cap2_top [expr {$cap2_base + [cap_row_height {node_d_cap control_cap loop_cap}]}]
+channel c3 [expr {$cap2_top + 1.6}] {VF2 FGO VSS D}
 set conveyor_top [expr {[channel_top c3] + 0.5}]
 
 set x0 [expr {0.9 * [llength $conveyor_trunks] + 1.5}]
 
-# nfet row: follower, X sink and its cascode, reset sink, switches
+# nfet row: floating-gate switches next to the band, follower and its cascode, X sink and
+# its cascode, reset sink, switches, reset follower
 set below c0
 set above c1
-set x [mos XM1 nfet follower {D G X} $x0 $n_base {viagl 100}]
+set x [mos XSGN nfet gate_switch_n {G RST VFOL} $x0 $n_base {viagl 100}]
 ring_tap VSS
+set x [mos XSO nfet fg_switch {FGO RST MD} $x $n_base]
+set x [mos XSI nfet fg_switch {FGI RST RSF} $x $n_base]
+set x [mos XM1 nfet follower {D1 G X} $x $n_base]
+set x [isolated D1 $x {{XM1C follower_cascode {D VDD/gate D1} {viagl 100}}}]
 set x [mos XNC1 nfet x_cascode {X NC SX} $x $n_base]
 set x [mos XNS1 nfet x_sink {SX NB VSS} $x $n_base]
 set x [mos XNS2 nfet x_sink {SX NB VSS} $x $n_base]
@@ -332,50 +382,25 @@ set x [mos XRS nfet reset_sink {RSD NB VSS} $x $n_base]
 set x [mos XRSS nfet sink_switch {MD RST RSD} $x $n_base]
 set x [mos XRFB nfet follower_bias {RFD NB VSS} $x $n_base]
 set x [mos XRFS nfet follower_switch {RSF RST RFD} $x $n_base]
-set x [mos XSI nfet fg_switch {FGI RST RSF} $x $n_base]
-set x [mos XSO nfet fg_switch {FGO RST MD} $x $n_base]
-set x [mos XSGN nfet gate_switch_n {G RST VFOL} $x $n_base]
 set x [mos XPCN nfet cascode_switch {PC RST_N PCG} $x $n_base]
 
-# reset follower in its own p-well inside deep n-well; its ring is RSF and the n-well ring is VDD
-set x [expr {$x + 2.2}]
-# Short fingers get gate contacts at both ends, in the way of the stubs, so its fingers are
-# drawn as single-finger devices in parallel.
+# Short fingers get gate contacts at both ends, in the way of the stubs, so the reset
+# follower's fingers are drawn as single-finger devices in parallel.
 lassign $size(reset_follower) w l nf
 set finger [dict create w [expr {$w / $nf}] nf 1]
-set x [mos XRF nfet reset_follower {VDD D/gate RSF} $x [expr {$n_base + 2.2}] [dict merge $finger {viagl 100}]]
-ring_tap RSF
-lassign $ring rx1 ry1
+set fingers [list [list XRF reset_follower {VDD D/gate RSF} [dict merge $finger {viagl 100}]]]
 for {set k 1} {$k < $nf} {incr k} {
-    set x [mos XRF nfet reset_follower {VDD D/gate RSF} $x [expr {$n_base + 2.2}] $finger]
+    lappend fingers [list XRF reset_follower {VDD D/gate RSF} $finger]
 }
-lassign $ring - - rx2 ry2
-set g 0.3
-set d [expr {$g + 1.03}]
-set n [expr {$d + 0.4}]
-rect dnwell [expr {$rx1 - $d}] [expr {$ry1 - $d}] [expr {$rx2 + $d}] [expr {$ry2 + $d}]
-rect nwell [expr {$rx1 - $n}] [expr {$ry1 - $n}] [expr {$rx2 + $n}] [expr {$ry1 - $g}]
-rect nwell [expr {$rx1 - $n}] [expr {$ry2 + $g}] [expr {$rx2 + $n}] [expr {$ry2 + $n}]
-rect nwell [expr {$rx1 - $n}] [expr {$ry1 - $n}] [expr {$rx1 - $g}] [expr {$ry2 + $n}]
-rect nwell [expr {$rx2 + $g}] [expr {$ry1 - $n}] [expr {$rx2 + $n}] [expr {$ry2 + $n}]
-set t1 0.6
-set t2 0.94
-rect nsubdiff [expr {$rx1 - $t2}] [expr {$ry1 - $t2}] [expr {$rx2 + $t2}] [expr {$ry1 - $t1}]
-rect nsubdiff [expr {$rx1 - $t2}] [expr {$ry2 + $t1}] [expr {$rx2 + $t2}] [expr {$ry2 + $t2}]
-rect nsubdiff [expr {$rx1 - $t2}] [expr {$ry1 - $t2}] [expr {$rx1 - $t1}] [expr {$ry2 + $t2}]
-rect nsubdiff [expr {$rx2 + $t1}] [expr {$ry1 - $t2}] [expr {$rx2 + $t2}] [expr {$ry2 + $t2}]
-set tc [expr {($t1 + $t2) / 2.0}]
-vwire nsubdiffcont [expr {$rx1 - $tc}] [expr {$ry1 - $tc + 0.3}] [expr {$ry2 + $tc - 0.3}] 0.17
-vwire locali [expr {$rx1 - $tc}] [expr {$ry1 - $tc + 0.2}] [expr {$ry2 + $tc - 0.2}] 0.17
-vwire mcon [expr {$rx1 - $tc}] [expr {$ry1 - $tc + 0.3}] [expr {$ry2 + $tc - 0.3}] 0.17
-vwire metal1 [expr {$rx1 - $tc}] [expr {$ry1 - $tc + 0.24}] [expr {$ry2 + $tc - 0.24}] 0.23
-pin VDD $below [expr {$rx1 - $tc}] [expr {$ry1 - $tc + 0.3}] metal1
+set x [isolated RSF $x $fingers]
 
-# pfet row: node-D source, MI and MO units interdigitated, cascodes, switches
+# pfet row: follower gate switch, node-D source, MI and MO units interdigitated, cascodes,
+# switches
 set below c1
 set above c2
-set x [mos XPD pfet node_d_source {D PB VDD} $x0 $p_base {viagl 100}]
+set x [mos XSGP pfet gate_switch_p {G RST_N VFOL/p} $x0 $p_base {viagl 100}]
 ring_tap VDD
+set x [mos XPD pfet node_d_source {D PB VDD} $x $p_base]
 foreach unit {I1 O1 O2 I2 I3 O3 O4 I4 I5 O5 O6 I6 I7 O7 O8 I8} {
     if {[string index $unit 0] eq "I"} {
         set x [mos XM$unit pfet mirror_unit {MID FGI VDD} $x $p_base]
@@ -385,19 +410,20 @@ foreach unit {I1 O1 O2 I2 I3 O3 O4 I4 I5 O5 O6 I6 I7 O7 O8 I8} {
 }
 set x [mos XMIC pfet mirror_cascode {X PC MID} $x $p_base]
 set x [mos XMC pfet mirror_cascode {OUT PCG MD} $x $p_base]
-set x [mos XSGP pfet gate_switch_p {G/p RST_N VFOL/p} $x $p_base]
 set x [mos XPCP pfet cascode_switch {PC RST PCG} $x $p_base]
 set x [mos XPCH pfet cascode_switch {VDD RST_N PCG} $x $p_base]
 
-# capacitor rows: the FG pairs side by side, stubs down into c2 and up into c3
+# Capacitor rows: the follower's pair and the MI pair in row 1 with stubs down into c2, the
+# MO pair and the loop capacitor in row 2 with stubs up into c3. The follower's pair sits
+# next to the band, above the follower.
 set x [expr {$x0 + 1.0}]
-set x [mim XCDI node_d_cap D/cap FGI/cap $x $cap1_base c2]
-set x [mim XCFI control_cap VF1 FGI/cap [expr {$x + 1.5}] $cap1_base c2]
-set x [mim XC1 input_cap IN G/cap [expr {$x + 1.5}] $cap1_base c2]
+set x [mim XC1 input_cap IN G $x $cap1_base c2]
+set x [mim XC2 gate_cap G VSS [expr {$x + 1.5}] $cap1_base c2]
+set x [mim XCDI node_d_cap D FGI [expr {$x + 1.5}] $cap1_base c2]
+set x [mim XCFI control_cap VF1 FGI [expr {$x + 1.5}] $cap1_base c2]
 set x [expr {$x0 + 1.0}]
 set x [mim XCDO node_d_cap D FGO $x $cap2_base c3]
 set x [mim XCFO control_cap VF2 FGO [expr {$x + 1.5}] $cap2_base c3]
-set x [mim XC2 gate_cap G VSS [expr {$x + 1.5}] $cap2_base c3]
 set x [mim XCD loop_cap D VSS [expr {$x + 1.5}] $cap2_base c3]
 
 # Port trunks run to the cell's top edge, and all but IN, OUT and X to its bottom edge too,
