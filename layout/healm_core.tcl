@@ -321,11 +321,15 @@ proc route {trunks} {
     }
 }
 
-# Trunk positions of a band, at a 0.9 um pitch from x0
+# Trunk positions of a band, at a 0.9 um pitch from x0; a "-" in a band or a channel
+# leaves its slot empty
 proc band {nets x0} {
     set trunks [dict create]
     set i 0
-    foreach net $nets { dict set trunks $net [expr {$x0 + 0.9 * $i}]; incr i }
+    foreach net $nets {
+        if {$net ne "-"} { dict set trunks $net [expr {$x0 + 0.9 * $i}] }
+        incr i
+    }
     return $trunks
 }
 
@@ -339,14 +343,16 @@ set pins {}
 array unset trunk_span
 
 set conveyor_ports {VDD VSS IN OUT X VF1 VF2 PB NB NC PC VFOL RST RST_N}
-# Quiet lines stand between signal trunks and on both sides of each floating gate. The
-# floating gates take the inner end of the band, where their tracks are shortest.
-set conveyor_trunks {IN VDD OUT VSS X PB D NB MD VF1 RST PCG RST_N VF2 FGO PC FGI NC G VFOL}
+# Quiet lines stand between signal trunks and, one empty slot away, on both sides of each
+# floating gate. The floating gates take the inner end of the band, where their tracks are
+# shortest.
+set conveyor_trunks {IN VDD OUT VSS X PB D NB MD VF1 RST PCG RST_N VF2 - FGO - PC - FGI - NC - G - VFOL}
 
 # Channels from the bottom: N drains and sources; N gates | P drains and sources;
 # P gates | capacitor row 1; capacitor row 2. Where a channel serves the rows on both sides,
 # the net at the boundary of its two groups (G in c1, FGI in c2) has one track for both.
-# Every floating-gate track has a quiet line on each side.
+# Every floating-gate track has a quiet line on each side, and the long ones in c2 and c3
+# an empty slot too.
 channel c0 0 {PCG D1 X D SX RSD MD RSF RFD VDD FGI PC FGO VFOL G VSS}
 set n_base [expr {[channel_top c0] + 0.6}]
 set n_height [row_height {follower follower_cascode x_sink x_cascode reset_sink follower_bias sink_switch}]
@@ -354,12 +360,12 @@ set p_height [row_height {node_d_source mirror_unit mirror_cascode gate_switch_p
 channel c1 [expr {$n_base + $n_height}] {RST RST_N NB NC D/gate VDD/gate G \
     VFOL/p VDD D MID MD X OUT PCG PC}
 set p_base [expr {[channel_top c1] + 0.6}]
-channel c2 [expr {$p_base + $p_height}] {PB RST FGO PCG RST_N PC FGI \
-    VF1 G VSS D IN}
+channel c2 [expr {$p_base + $p_height}] {PB RST - FGO - PCG RST_N PC - FGI \
+    - VF1 G VSS D IN}
 set cap1_base [expr {[channel_top c2] + 1.6}]
 set cap2_base [expr {$cap1_base + [cap_row_height {input_cap gate_cap node_d_cap control_cap}]}]
 set cap2_top [expr {$cap2_base + [cap_row_height {node_d_cap control_cap loop_cap}]}]
-channel c3 [expr {$cap2_top + 1.6}] {VF2 FGO VSS D}
+channel c3 [expr {$cap2_top + 1.6}] {VF2 - FGO - VSS D}
 set conveyor_top [expr {[channel_top c3] + 0.5}]
 
 set x0 [expr {0.9 * [llength $conveyor_trunks] + 1.5}]
@@ -456,7 +462,7 @@ set pins {}
 # Stack from the bottom: reference nfets, reference pfets, reference capacitors, channel B
 # under the quad, the quad, channel T, the resistor array. Everything lies clear of the origin,
 # where the generators draw.
-set core_trunks {XB VSS XN VDD OUTP NB OUTN NC PLA RST PLB VF1 DU FGU VF2 FGK DK}
+set core_trunks {VSS XB VDD XN NB OUTP NC OUTN RST PLA PLB DU DK VF1 FGU VF2 FGK}
 set left 40.0
 set band_x0 [expr {$left + $conveyor_width + 2.5}]
 set core_band [band $core_trunks $band_x0]
@@ -464,15 +470,15 @@ set band_x1 [expr {$band_x0 + 0.9 * ([llength $core_trunks] - 1)}]
 set right [expr {$band_x1 + 2.5 + $conveyor_width}]
 set kx [expr {$band_x1 + 2.5}]
 
-channel k0 40 {FGU FGK DU SU SK SP SN DK OUTP OUTN VSS PLA PLB TUNN TUNP}
+channel k0 40 {FGU VSS FGK SU SK DU SP SN DK OUTP OUTN PLA PLB TUNN TUNP}
 set kn_base [expr {[channel_top k0] + 0.6}]
 channel k1 [expr {$kn_base + [row_height {k_sink k_cascode plate_switch unit_fg_switch}]}] {RST NB NC DK/gate TUNE_N PLATE VDD/gate VSS/gate \
     VDD DU/p DK/p}
 set kp_base [expr {[channel_top k1] + 0.6}]
-channel k2 [expr {$kp_base + [row_height {mirror_unit}]}] {FGU FGK DU/cap FGU/cap VF1}
+channel k2 [expr {$kp_base + [row_height {mirror_unit}]}] {FGK - FGU VF1 DU/cap}
 set kcap1_base [expr {[channel_top k2] + 1.6}]
 set kcap2_base [expr {$kcap1_base + [cap_row_height {node_d_cap control_cap}]}]
-channel b [expr {$kcap2_base + [cap_row_height {node_d_cap control_cap}] + 1.6}] {DU/cap FGK/cap VF2/cap \
+channel b [expr {$kcap2_base + [cap_row_height {node_d_cap control_cap}] + 1.6}] {DU/cap VF2/cap FGK/cap \
     VDD VSS VF1 VF2 PB NB NC PC VFOL RST RST_N PLB EB XB INN OUTN XN}
 set quad_bottom [expr {[channel_top b] + 0.5}]
 set middle [expr {$quad_bottom + 0.5 + $conveyor_top}]
@@ -480,12 +486,14 @@ set quad_top [expr {$middle + 0.5 + $conveyor_top}]
 channel t [expr {$quad_top + 0.5}] {INP OUTP XP PLA E XA XB XN CT VSS}
 set r_base [expr {[channel_top t] + 0.6}]
 
-# reference nfets: DU sink, K IB diode with its copies to the outputs beside it, FG switches,
-# replica plate switches (B's copy mirrors A's loading)
+# reference nfets: FG switches next to the band, DU sink, K IB diode with its copies to the
+# outputs beside it, replica plate switches (B's copy mirrors A's loading)
 set below k0
 set above k1
-set x [mos XUC nfet k_cascode {DU NC SU} $kx $kn_base {viagl 100}]
+set x [mos XSU nfet unit_fg_switch {FGU RST DU} $kx $kn_base {viagl 100}]
 ring_tap VSS
+set x [mos XSK nfet unit_fg_switch {FGK RST DU} $x $kn_base]
+set x [mos XUC nfet k_cascode {DU NC SU} $x $kn_base]
 set x [mos XUS nfet k_sink {SU NB VSS} $x $kn_base]
 set x [mos XKPC nfet k_cascode {OUTP NC SP} $x $kn_base]
 set x [mos XKP nfet k_sink {SP DK/gate VSS} $x $kn_base]
@@ -493,8 +501,6 @@ set x [mos XKD nfet k_sink {SK DK/gate VSS} $x $kn_base]
 set x [mos XKN nfet k_sink {SN DK/gate VSS} $x $kn_base]
 set x [mos XKNC nfet k_cascode {OUTN NC SN} $x $kn_base]
 set x [mos XKDC nfet k_cascode {DK NC SK} $x $kn_base]
-set x [mos XSU nfet unit_fg_switch {FGU RST DU} $x $kn_base]
-set x [mos XSK nfet unit_fg_switch {FGK RST DU} $x $kn_base]
 set x [mos XPAN nfet plate_switch {PLA TUNE_N TUNN} $x $kn_base]
 set x [mos XPAP nfet plate_switch {PLA PLATE TUNP} $x $kn_base]
 set x [mos XPBN nfet plate_switch {PLB VDD/gate TUNN} $x $kn_base]
@@ -514,8 +520,8 @@ foreach unit {I1 O1 O2 I2 I3 O3 O4 I4 I5 O5 O6 I6 I7 O7 O8 I8} {
     if {$unit eq "I1"} { ring_tap VDD }
 }
 
-set x [mim XCDU node_d_cap DU/cap FGU/cap $kx $kcap1_base k2]
-mim XCFU control_cap VF1 FGU/cap [expr {$x + 1.5}] $kcap1_base k2
+set x [mim XCDU node_d_cap DU/cap FGU $kx $kcap1_base k2]
+mim XCFU control_cap VF1 FGU [expr {$x + 1.5}] $kcap1_base k2
 set x [mim XCDK node_d_cap DU/cap FGK/cap $kx $kcap2_base b]
 mim XCFK control_cap VF2/cap FGK/cap [expr {$x + 1.5}] $kcap2_base b
 
