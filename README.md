@@ -77,7 +77,7 @@ On a fresh machine with the tools below, two commands do everything:
 | layout/ | the Magic script that draws the signal core |
 | rtl/ | the sequencer, healm_seq.sv |
 | benches/ | ngspice decks for every row (func, gm, bw, thd, wake, drift, ipd, iact, stab), the headroom and design-review decks (vf2_sweep, release, wake_sleep) and a shared harness |
-| scripts/ | Gm, bandwidth, THD, settling and drift measurements, synthesis and netlist scripts |
+| scripts/ | Gm, bandwidth, THD, settling and drift measurements, synthesis and netlist scripts, the layout picture and a wiring-capacitance summary of extracted nets |
 | tests/ | script tests, logic tests, block benches, planted faults |
 | signoff/ | the locked limits, the project's configuration and the pending list |
 | doc/ | circuit notes, core layout, design review table, headroom and CPU time |
