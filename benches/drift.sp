@@ -2,8 +2,8 @@ Healm Gm drift over 20 us after READY
 .include harness.sp
 
 * fixed 0.2 V differential from just after RELEASE
-VINP inp_src 0 pwl(0 {vdd/2} {tpd+0.7u} {vdd/2} {tpd+0.71u} {vdd/2+0.1})
-VINN inn_src 0 pwl(0 {vdd/2} {tpd+0.7u} {vdd/2} {tpd+0.71u} {vdd/2-0.1})
+VINP inp_src 0 pwl(0 {vdd/2} {tpd+0.8u} {vdd/2} {tpd+0.81u} {vdd/2+0.1})
+VINN inn_src 0 pwl(0 {vdd/2} {tpd+0.8u} {vdd/2} {tpd+0.81u} {vdd/2-0.1})
 
 .control
 set num_threads=1

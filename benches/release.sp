@@ -20,9 +20,9 @@ set num_threads=1
 save v(xdut.xcore.xp) v(xdut.xcore.xn) v(xdut.xcore.xcp.g) v(xdut.xcore.xcn.g)
 + v(xdut.xcore.xcp.d) v(xdut.xcore.xcn.d)
 tran 2n 6.9u
-* at release, 0.6 us after PD falls
-meas tran g_p_release find v(xdut.xcore.xcp.g) at=1.1u
-meas tran g_n_release find v(xdut.xcore.xcn.g) at=1.1u
+* just after release, 0.7 us after PD falls
+meas tran g_p_release find v(xdut.xcore.xcp.g) at=1.2u
+meas tran g_n_release find v(xdut.xcore.xcn.g) at=1.2u
 * common mode up: highest gate, least follower drain-to-gate
 meas tran fg_max_p max v(xdut.xcore.xcp.g) from=2.75u to=4.9u
 meas tran fg_max_n max v(xdut.xcore.xcn.g) from=2.75u to=4.9u

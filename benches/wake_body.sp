@@ -6,8 +6,8 @@
 .csparam tmax_s = {tmax_wake}
 
 * 0.2 V differential from just after RELEASE, so the output current tracks Gm while the loop tunes
-VINP inp_src 0 pwl(0 {vdd/2} {tpd+0.7u} {vdd/2} {tpd+0.71u} {vdd/2+0.1})
-VINN inn_src 0 pwl(0 {vdd/2} {tpd+0.7u} {vdd/2} {tpd+0.71u} {vdd/2-0.1})
+VINP inp_src 0 pwl(0 {vdd/2} {tpd+0.8u} {vdd/2} {tpd+0.81u} {vdd/2+0.1})
+VINN inn_src 0 pwl(0 {vdd/2} {tpd+0.8u} {vdd/2} {tpd+0.81u} {vdd/2-0.1})
 
 .control
 set num_threads=1
@@ -25,10 +25,10 @@ wrdata wake.dat iout
 * release state and the replica step, for the design review
 * The follower gates ring after release while node D settles (about 80 ns at tt, longer
 * at ss_cold), and the ringing is the same in both replica conveyors, so the step is read
-* on the gate difference A - B, from 0.62 us after PD falls (just before TUNE) to 0.9 us.
-let t_release = tpd_s + 0.5u
-let t_before = tpd_s + 0.62u
-let t_after = tpd_s + 0.9u
+* on the gate difference A - B, from 0.72 us after PD falls (just before TUNE) to 1.0 us.
+let t_release = tpd_s + 0.6u
+let t_before = tpd_s + 0.72u
+let t_after = tpd_s + 1.0u
 meas tran d_release find v(xdut.xcore.xcp.d) at=$&t_release
 meas tran fgi_release find v(xdut.xcore.xcp.fgi) at=$&t_release
 meas tran fgo_release find v(xdut.xcore.xcp.fgo) at=$&t_release

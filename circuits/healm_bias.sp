@@ -12,13 +12,16 @@ xrb7 rb6 rb7 VSS sky130_fd_pr__res_high_po w=1.41 l=9.6
 xrb8 rb7 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=9.6
 
 * VREF amplifier, output is NB
-* The tails run from NB itself, so the start-up pull below is what wakes them.
+* The tails run from NB itself, so the start-up pull below is what wakes them. They also
+* set how fast NB comes back down after the start-up has overshot it: at W = 2 um, NB was
+* still 40 mV high at RELEASE at ff, 1.62 V, 125 C with R high, and the follower gates kept
+* 0.26 V too much.
 xma1 na1 VREF sa VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xma2 NB rtop sb VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xma3 na1 na1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xma4 NB na1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xma5 sa NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xma6 sb NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xma5 sa NB VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xma6 sb NB VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * Split tails with 100 kOhm between the sources cut the pair's gm by about 8,
 * because the loop through MD1 and R_B adds a gain of about 12.

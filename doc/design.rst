@@ -124,13 +124,13 @@ transistor netlist build/healm_seq.sp that every full-circuit bench simulates.
      - 2 clocks after PD falls
      - bias on, resets on
    * - RELEASE
-     - 4 clocks later
+     - 5 clocks later
      - floating-gate resets off
    * - TUNE
      - 1 clock later
      - CH free, plate A off TUNN; plate A on TUNP half a clock later
    * - READY
-     - 14 clocks later (2.1 us after PD falls)
+     - 13 clocks later (2.1 us after PD falls)
      - READY high, clock gated
 
 The kit flops glitch on the falling clock edge when ngspice integrates with its

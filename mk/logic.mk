@@ -55,7 +55,7 @@ test-logic-gates: $(SEQ_TESTS)/tb_order.sv $(SEQ_NETLIST).v $(SEQ_CELL_MODELS)
 	$(SEQ_IVERILOG) -DGATE_LEVEL -DFUNCTIONAL -DUNIT_DELAY=#1 -o $(SEQ_LOGS)/order_gates.vvp $^
 	$(call seq_run_bench,$(SEQ_LOGS)/order_gates.vvp,$(SEQ_LOGS)/order_gates.log)
 
-SEQ_SPICE_LIMITS := ready_delay_us:1.95:2.25 fg_release_us:0.5:0.7 plate_delay_ns:40:60 \
+SEQ_SPICE_LIMITS := ready_delay_us:1.95:2.25 fg_release_us:0.6:0.8 plate_delay_ns:40:60 \
 	sleep_delay_ns::5 plate_lead_ps:0: idd_sleep_ua::4 idd_ready_ua::
 
 # ngspice runs inside build/, where the BSIM4 models leave their warning file

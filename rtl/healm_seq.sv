@@ -31,9 +31,9 @@ module healm_seq (
     localparam logic [2:0] PHASE_READY   = 3'b111;
 
     // Clocks spent in each state
-    localparam int RESET_CLOCKS   = 4;
+    localparam int RESET_CLOCKS   = 5;
     localparam int RELEASE_CLOCKS = 1;
-    localparam int TUNE_CLOCKS    = 14;
+    localparam int TUNE_CLOCKS    = 13;
 
     logic       wake_meta;
     logic       wake;

@@ -9,9 +9,9 @@ module tb_order;
 
     // Rising clock edges after PD falls at which each output moves
     localparam int BIAS_EDGE  = 2;
-    localparam int FG_EDGE    = BIAS_EDGE + 4;
+    localparam int FG_EDGE    = BIAS_EDGE + 5;
     localparam int TUNE_EDGE  = FG_EDGE + 1;
-    localparam int READY_EDGE = TUNE_EDGE + 14;
+    localparam int READY_EDGE = TUNE_EDGE + 13;
 
     // Gated clock pulses in one full wake, from the first clock in RESET to READY
     localparam int WAKE_PULSES = READY_EDGE - BIAS_EDGE;
