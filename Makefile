@@ -33,11 +33,12 @@ $(BENCHES:%=cpu-%): cpu-%: seq
 	/usr/bin/time -f "$* %U" -o build/cpu/$*.txt \
 		$(SIGNOFF) sim $(CONFIG) $* --corner tt --out build/cpu/$* > /dev/null
 
-# Headroom of every stack at READY at the three corners (figures for doc/headroom.rst)
+# Headroom of every stack at READY at the three corners (figures for doc/headroom.rst), on the
+# schematic because the bench reads a device's VDSAT by its schematic name
 .PHONY: headroom $(CORNERS:%=headroom-%)
 headroom: $(CORNERS:%=headroom-%)
 
 $(CORNERS:%=headroom-%): headroom-%: seq
 	mkdir -p build/headroom
-	$(SIGNOFF) sim $(CONFIG) headroom --corner $* --out build/headroom/$* > build/headroom/$*.txt
+	$(SIGNOFF) sim $(CONFIG) headroom --corner $* --schematic --out build/headroom/$* > build/headroom/$*.txt
 	head -1 build/headroom/$*.txt

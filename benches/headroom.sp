@@ -1,4 +1,5 @@
 Healm headroom: every stack at READY, main pair at rest and replica stepped
+* Inner nets and MO's VDSAT are read by their schematic names: run with --schematic
 .param itun=20u
 .include harness.sp
 

@@ -17,17 +17,17 @@ BINN inn_src 0 V = v(cm) - v(ofs) - (time > 2.9u ? 0.25*sin(2*pi*1e6*(time - 2.9
 
 .control
 set num_threads=1
-save v(xdut.xcore.xp) v(xdut.xcore.xn) v(xdut.xcore.xcp.g) v(xdut.xcore.xcn.g)
-+ v(xdut.xcore.xcp.d) v(xdut.xcore.xcn.d)
+save v(xdut.xcore.xp) v(xdut.xcore.xn) v(xdut.xcore.xcp_g) v(xdut.xcore.xcn_g)
++ v(xdut.xcore.xcp_d) v(xdut.xcore.xcn_d)
 tran 2n 6.9u
 * just after release, 0.7 us after PD falls
-meas tran g_p_release find v(xdut.xcore.xcp.g) at=1.2u
-meas tran g_n_release find v(xdut.xcore.xcn.g) at=1.2u
+meas tran g_p_release find v(xdut.xcore.xcp_g) at=1.2u
+meas tran g_n_release find v(xdut.xcore.xcn_g) at=1.2u
 * common mode up: highest gate, least follower drain-to-gate
-meas tran fg_max_p max v(xdut.xcore.xcp.g) from=2.75u to=4.9u
-meas tran fg_max_n max v(xdut.xcore.xcn.g) from=2.75u to=4.9u
-let dg_p = v(xdut.xcore.xcp.d) - v(xdut.xcore.xcp.g)
-let dg_n = v(xdut.xcore.xcn.d) - v(xdut.xcore.xcn.g)
+meas tran fg_max_p max v(xdut.xcore.xcp_g) from=2.75u to=4.9u
+meas tran fg_max_n max v(xdut.xcore.xcn_g) from=2.75u to=4.9u
+let dg_p = v(xdut.xcore.xcp_d) - v(xdut.xcore.xcp_g)
+let dg_n = v(xdut.xcore.xcn_d) - v(xdut.xcore.xcn_g)
 meas tran dg_min_p min dg_p from=2.75u to=4.9u
 meas tran dg_min_n min dg_n from=2.75u to=4.9u
 * common mode down: lowest X

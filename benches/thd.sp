@@ -11,11 +11,11 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-save i(voutp) i(voutn) v(xdut.xcore.xp) v(xdut.xcore.xcp.g)
+save i(voutp) i(voutn) v(xdut.xcore.xp) v(xdut.xcore.xcp_g)
 tran 2n 7.9u 3.8u 2n
 let iout = i(voutp) - i(voutn)
 wrdata thd.dat iout
 meas tran x_min min v(xdut.xcore.xp)
-meas tran fg_max max v(xdut.xcore.xcp.g)
+meas tran fg_max max v(xdut.xcore.xcp_g)
 .endc
 .end

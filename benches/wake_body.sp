@@ -14,8 +14,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-save i(voutp) i(voutn) v(xdut.vf2) v(xdut.xcore.xcp.d) v(xdut.xcore.xcp.fgi) v(xdut.xcore.xcp.fgo) v(xdut.xcore.xca.g) v(xdut.xcore.xcb.g) v(xdut.xcore.pla)
-+ v(xdut.xcore.xca.fgi) v(xdut.xcore.xca.fgo) v(xdut.xcore.xp)
+save i(voutp) i(voutn) v(xdut.vf2) v(xdut.xcore.xcp_d) v(xdut.xcore.xcp_fgi) v(xdut.xcore.xcp_fgo) v(xdut.xcore.xca_g) v(xdut.xcore.xcb_g) v(xdut.xcore.pla)
++ v(xdut.xcore.xca_fgi) v(xdut.xcore.xca_fgo) v(xdut.xcore.xp)
 * 3.6 us after PD falls: the final value is the mean of the last 0.3 us, so a wake-up
 * of up to 3.3 us, beyond the 3 us limit, still reads as what it is
 let t_stop = tpd_s + 3.6u
@@ -29,10 +29,10 @@ wrdata wake.dat iout
 let t_release = tpd_s + 0.6u
 let t_before = tpd_s + 0.72u
 let t_after = tpd_s + 1.0u
-meas tran d_release find v(xdut.xcore.xcp.d) at=$&t_release
-meas tran fgi_release find v(xdut.xcore.xcp.fgi) at=$&t_release
-meas tran fgo_release find v(xdut.xcore.xcp.fgo) at=$&t_release
-let gab = v(xdut.xcore.xca.g) - v(xdut.xcore.xcb.g)
+meas tran d_release find v(xdut.xcore.xcp_d) at=$&t_release
+meas tran fgi_release find v(xdut.xcore.xcp_fgi) at=$&t_release
+meas tran fgo_release find v(xdut.xcore.xcp_fgo) at=$&t_release
+let gab = v(xdut.xcore.xca_g) - v(xdut.xcore.xcb_g)
 meas tran ga_before find gab at=$&t_before
 meas tran ga_after find gab at=$&t_after
 meas tran pa_before find v(xdut.xcore.pla) at=$&t_before
@@ -43,11 +43,11 @@ print replica_a
 * lowest mirror gate from RELEASE to 0.5 us after it, main P and replica A; node D and X
 * dip towards VSS there and pull the floating gates down through CD
 let t_dip_end = t_release + 0.5u
-meas tran fgi_min min v(xdut.xcore.xcp.fgi) from=$&t_release to=$&t_dip_end
-meas tran fgo_min min v(xdut.xcore.xcp.fgo) from=$&t_release to=$&t_dip_end
-meas tran fgi_a_min min v(xdut.xcore.xca.fgi) from=$&t_release to=$&t_dip_end
-meas tran fgo_a_min min v(xdut.xcore.xca.fgo) from=$&t_release to=$&t_dip_end
-meas tran d_release_min min v(xdut.xcore.xcp.d) from=$&t_release to=$&t_dip_end
+meas tran fgi_min min v(xdut.xcore.xcp_fgi) from=$&t_release to=$&t_dip_end
+meas tran fgo_min min v(xdut.xcore.xcp_fgo) from=$&t_release to=$&t_dip_end
+meas tran fgi_a_min min v(xdut.xcore.xca_fgi) from=$&t_release to=$&t_dip_end
+meas tran fgo_a_min min v(xdut.xcore.xca_fgo) from=$&t_release to=$&t_dip_end
+meas tran d_release_min min v(xdut.xcore.xcp_d) from=$&t_release to=$&t_dip_end
 meas tran x_release_min min v(xdut.xcore.xp) from=$&t_release to=$&t_dip_end
 let fg_release_min_v = fgi_min
 if fgo_min < fg_release_min_v

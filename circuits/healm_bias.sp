@@ -12,16 +12,15 @@ xrb7 rb6 rb7 VSS sky130_fd_pr__res_high_po w=1.41 l=9.6
 xrb8 rb7 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=9.6
 
 * VREF amplifier, output is NB
-* The tails run from NB itself, so the start-up pull below is what wakes them. They also
-* set how fast NB comes back down after the start-up has overshot it: at W = 2 um, NB was
-* still 40 mV high at RELEASE at ff, 1.62 V, 125 C with R high, and the follower gates kept
-* 0.26 V too much.
+* The tails run from NB itself, so the start-up pull below is what wakes them.
+* Their current is also what pulls NB back down after the start-up has overshot it, but at
+* W = 6 um they left the amplifier short of gain at ss_cold, where IB sat 3.5 % low.
 xma1 na1 VREF sa VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xma2 NB rtop sb VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xma3 na1 na1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xma4 NB na1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xma5 sa NB VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xma6 sb NB VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xma5 sa NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xma6 sb NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Split tails with 100 kOhm between the sources cut the pair's gm by about 8,
 * because the loop through MD1 and R_B adds a gain of about 12.
@@ -31,10 +30,10 @@ xcnb NB VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * Driven sink with cascode, copies of the core units, into the PB diode
 xmd1 nd NB VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmd2 PB NC nd VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmpd PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xmpd PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * PB copy forcing VREF across R_B
-xmpr rtop PB VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xmpr rtop PB VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * Start-up, pulls NB and NC up until an IB/4 copy beats a 2 uA sink
 * The sink's gate is on VREF so its current barely moves with supply.
@@ -67,7 +66,7 @@ xmpcn PC NB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=
 * per unit of iR in the main pair than in the replica, and at X = 0.39 V that alone put the
 * main pair's Gm 3.7 % above the replica's at ff_hot.
 * A quarter-scale replica read 16 mV high from the W=10 pfet copy, so it stays full size.
-xmfp fg PB VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xmfp fg PB VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xmfr fg fg fs VSS sky130_fd_pr__nfet_01v8 w=48 l=1.5 ad=13.92 as=13.92 pd=96.58 ps=96.58
 xrf fs VSS VSS sky130_fd_pr__res_high_po w=1.41 l=41.6
 

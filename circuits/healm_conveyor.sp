@@ -17,10 +17,11 @@ XM1 D1 G X VSS sky130_fd_pr__nfet_01v8 w=48 l=1.5 ad=13.92 as=13.92 pd=96.58 ps=
 XM1C D VDD D1 D1 sky130_fd_pr__nfet_01v8 w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58
 
 * node-D source, IB, a copy of the bias block's PB diode at the same W and L
-* L = 2 um for its output conductance: node D moves with MI's current, and at L = 1 um the
-* follower current followed it by 2 % of iR at ff_hot, four times more per gate volt in the
-* replica than in the main pair (notes on the systematic Gm error, attempt 3).
-XPD D PB VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58
+* Its output conductance lets the follower current follow node D by 2 % of iR at ff_hot, four
+* times more per gate volt in the replica than in the main pair. At W = 80 um, L = 2 um that
+* fell by half, but the PB line grew four times heavier and the bias no longer settled before
+* RELEASE at ff, 1.62 V, 125 C (notes on the systematic Gm error and on the bias start-up).
+XPD D PB VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * X sink, 2 IB, wide-swing cascode, two copies of the bias block's NB device
 XNS1 SX NB VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58

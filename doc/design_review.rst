@@ -149,9 +149,87 @@ Second review
      - In the whole circuit E sits within 1 mV of VE0 at tt and 16 mV under it
        at ss_cold and 80 uS, where VF2 is furthest from VF1 (headroom bench,
        doc/headroom.rst). Row gm_20_mismatch_ss_cold of the project's
-       configuration runs the 20 uS mismatch samples at ss_cold. Its first run
+       configuration ran the 20 uS mismatch samples at ss_cold; the locked
+       mismatch rows now run their samples at every corner and cover it. Its first run
        failed, 16.6 to 32.4 uS over 10 seeds, for reasons other than the OTA:
        reset levels that had not settled at RELEASE and a small ITUN mirror.
        After the fixes in the notes on ss_cold mismatch it reads 19.75 to
        21.52 uS (``signoff sim ... gm --corner ss_cold --samples 10``,
        schematic).
+
+Findings from the corner runs
+-----------------------------
+
+These faults were found in the whole circuit's runs at the corners and crossings, after
+the two reviews of the plan. Each was reworked to the same standard: the failing case
+first, then a fix or the reason for none, then the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 25 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - C1
+     - Without mismatch the main pair sat above ITUN / VT by 3.1 % at tt, 2.0 % at
+       ss_cold and 7.2 % at ff_hot (7.5 % at 20 uS). Node D and X move four times
+       more per gate volt in the replica than in the main pair, and M1's gate-drain
+       capacitance, the node-D source's output conductance and the X sink's output
+       conductance each turn that into a gain difference.
+     - Systematic budget (2.5 %) exceeded; gm rows at ff_hot without margin
+     - Cascode on M1's drain with its gate on VDD and its bulk on its source;
+       X raised to about 0.5 V; node-D sources at W = 80 um, L = 2 um.
+     - Notes on the systematic Gm error, three attempts: +0.55 % at tt, +0.39 % at
+       ss_cold, +1.73 % at ff_hot at 40 uS (diagnostic deck, schematic). Rows gm_20,
+       gm_40 and gm_80 at every corner on the extracted core (README). The crossings
+       (Crossings of the supply and temperature ranges) keep a larger excess at the hot
+       crossings, listed in signoff/pending against the 2 % aim.
+   * - C2
+     - Mismatch at ff_hot: 10 fixed seeds at 40 uS gave 42.16 to 44.41 uS, sample 7
+       outside the 44 uS limit, on top of the 7.2 % systematic error.
+     - Blocks gm_40_mismatch at ff_hot
+     - C1's fix; the locked mismatch rows now run their 10 seeds at tt, ss_cold and
+       ff_hot.
+     - Rows gm_20_mismatch, gm_40_mismatch and gm_80_mismatch at every corner
+       (README). Before the core was drawn, 10 seeds at 40 uS and ff_hot gave 39.66 to
+       41.81 uS, sigma 1.5 % (``signoff sim signoff/healm.toml gm --corner ff_hot
+       --at itun=10u``, schematic).
+   * - C3
+     - The VFOL and VE0 buffers are feedback amplifiers with no step of their own.
+       When first stepped, VE0 overshot by 9.8 % at ss_cold.
+     - Stability unshown; 10 % row nearly missed
+     - VE0's load capacitor from 6 pF to 12 pF (notes on the VE0 buffer).
+     - Project rows stability_vfol_buffer and stability_ve0_buffer on the stab bench's
+       VREF step at every corner (README).
+   * - C4
+     - If MO leaves saturation, K stops rising with VF2, the tuning loop's sign
+       reverses and VF2 runs to the rail and stays there (notes on MO in triode).
+     - Latent; no case seen since the mirrors grew to eight units
+     - None added. The headroom bench prints MO's VSD less its VDSAT in replica A at
+       80 uS, the case with the most mirror current.
+     - Headroom bench at the three corners and the crossings (``make headroom``,
+       ``make -j3 crossings``): the least margin is listed in Crossings of the supply
+       and temperature ranges; no case comes within 0.05 V of triode.
+   * - C5
+     - At RELEASE node D and X fall to within 50 mV of VSS for about 80 ns at ss_cold
+       and pull the MO gate to about 60 mV. A floating gate below VSS would turn on
+       its reset switch, whose gate is at VSS, and past about -0.3 V at 125 C forward-
+       bias the switch's junction.
+     - Latent
+     - None needed while the gates stay above VSS.
+     - The wake bench prints the lowest mirror gate of the main P and replica A
+       conveyors from RELEASE to 0.5 us after it; project row release_gate_floor holds
+       it at 0 V or above at every corner and target (README), and the crossings run
+       it too.
+   * - C6
+     - At ff, 1.62 V, 125 C with R high the bias loop was still settling from its
+       start-up overshoot at RELEASE, and the follower gates were reset 0.26 V high:
+       Gm 9 % above ITUN / VT at all three targets.
+     - Gm rows at that crossing without margin
+     - VREF amplifier tails three times wider; RESET one clock longer and TUNE one
+       clock shorter (notes on the bias start-up overshoot).
+     - ``make -j3 crossings`` (Crossings of the supply and temperature ranges).
+

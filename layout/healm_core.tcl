@@ -4,7 +4,7 @@
 array set size {
     follower         {48   1.5  4}
     follower_cascode {48   0.5  4}
-    node_d_source    {80   2    4}
+    node_d_source    {40   1    2}
     x_sink           {20   1    1}
     x_cascode        {20   0.5  1}
     mirror_unit      {16   0.5  1}

@@ -14,10 +14,12 @@ crossings: $(CROSS_RUNS)
 		--corners $(CROSSINGS) > $(CROSS)/summary.md; status=$$?; \
 	cat $(CROSS)/summary.md; exit $$status
 
+# The headroom bench reads a device's VDSAT by its schematic name, so it runs on the schematic.
 # gm runs the rows' own ITUN values (5, 10 and 20 uA) without mismatch samples. signoff sim
 # exits non-zero on a missed row, so its status is kept for the summary and make goes on.
 $(CROSS)/%.rc: $(CROSS_INPUTS)
 	mkdir -p $(CROSS)
 	bench=$(firstword $(subst -, ,$*)); corner=$(lastword $(subst -, ,$*)); \
-	$(SIGNOFF) sim $(CROSS_CONFIG) $$bench --corner $$corner -j 1 --samples 0 \
+	flags=; [ $$bench = headroom ] && flags=--schematic; \
+	$(SIGNOFF) sim $(CROSS_CONFIG) $$bench --corner $$corner -j 1 --samples 0 $$flags \
 		--out $(CROSS)/$* > $(CROSS)/$*.txt; echo $$? > $@; head -1 $(CROSS)/$*.txt

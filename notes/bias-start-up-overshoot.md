@@ -20,9 +20,18 @@ replica's gate was still 0.28 V high when the follower gates were released onto 
 | 3 | Attempt 2 and one more RESET clock (TUNE one clock shorter, READY unchanged) | +0.001 V | 0.47 V |
 
 Figures from one wake-up at that crossing with the follower gates, VFOL, NB, PB and the
-VREF copy saved (schematic, ITUN 10 uA). Putting the node-D sources back to W = 40 um,
-L = 1 um instead gave +0.03 V, as attempt 2 does. Attempt 3 is kept: the bias loop's
-overshoot after a VREF step stays under 0.03 % at ss_cold and 0 at ff_hot.
+VREF copy saved (schematic, ITUN 10 uA). Attempt 3 settled the bias but not the amplifier:
+at W = 6 um the tails left it short of gain at ss_cold, where the stab bench read the VREF
+copy 3.5 % low and a 5 % VREF step moved it by 2.4 %.
+
+| Attempt | Change | Follower replica gate at RELEASE, over its final value | X at READY |
+|---|---|---|---|
+| 4 | Node-D sources, PB diode and its copies back to W = 40 um, L = 1 um, tails back to W = 2 um, one more RESET clock | +0.007 V | 0.48 V |
+| 5 | As 4 with the sources at W = 60 um, L = 1.5 um | +0.023 V | 0.50 V |
+
+Attempt 4 is kept. The stab bench then reads the VREF copy at 0.992 V at ss_cold and the
+bias loop's overshoot is 0. The systematic Gm error goes back to attempt 2 of the notes on
+the systematic Gm error.
 
 RELEASE also kicks NB down by about 60 mV for 0.1 us, through the reset switches that open
 in the drains of the NB-gated reset sinks. The floating gates are already open then, so the

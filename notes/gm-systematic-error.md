@@ -41,5 +41,10 @@ M1's drain sat at 0.77 V there, and the highest follower gate (1.5 V with a full
 0.1 V common-mode step) would have taken M1 to the edge of triode. The body tie lifts the
 drain to 0.91 V.
 
-What remains at ff_hot after attempt 3 is the X sink's conductance (about 1 %), the follower
-current's dependence on D (0.4 %) and M1's gate-drain capacitance (0.15 %).
+Attempt 3 was taken back. The longer node-D sources made the PB line four times heavier, and
+at ff, 1.62 V, 125 C with R high the bias loop then overshot at wake-up and had not settled
+at RELEASE (notes on the bias start-up overshoot). The core keeps attempt 2, with +0.93 % at
+tt, +0.59 % at ss_cold and +2.36 % at ff_hot. What remains at ff_hot is the X sink's
+conductance (about 0.9 %), the follower current's dependence on D through the node-D source
+(about 1 %) and M1's gate-drain capacitance (0.24 %). A cascode on the node-D source would
+take the second term out, but node D has only 0.4 V below VDD at ff_hot.
