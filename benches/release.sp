@@ -5,7 +5,8 @@ Healm release with 50 mV differential, then common-mode moves and full swing
 * mode steps up 0.1 V and the 1 Vpp differential sine runs for two cycles, then the
 * common mode steps down to 0.1 V below mid-supply for two more. The bench prints the
 * highest follower gate over the upper half, the lowest X over the lower half, and the
-* least drain-to-gate voltage of the followers, on both conveyors of the main pair.
+* least drain-to-gate voltage of the followers (M1's drain, under its cascode), on both
+* conveyors of the main pair.
 * ITUN for the 40 uS target; --at itun=... overrides it
 .param itun=10u
 .include harness.sp
@@ -18,7 +19,7 @@ BINN inn_src 0 V = v(cm) - v(ofs) - (time > 2.9u ? 0.25*sin(2*pi*1e6*(time - 2.9
 .control
 set num_threads=1
 save v(xdut.xcore.xp) v(xdut.xcore.xn) v(xdut.xcore.xcp_g) v(xdut.xcore.xcn_g)
-+ v(xdut.xcore.xcp_d) v(xdut.xcore.xcn_d)
++ v(xdut.xcore.xcp_d1) v(xdut.xcore.xcn_d1)
 tran 2n 6.9u
 * just after release, 0.7 us after PD falls
 meas tran g_p_release find v(xdut.xcore.xcp_g) at=1.2u
@@ -26,8 +27,8 @@ meas tran g_n_release find v(xdut.xcore.xcn_g) at=1.2u
 * common mode up: highest gate, least follower drain-to-gate
 meas tran fg_max_p max v(xdut.xcore.xcp_g) from=2.75u to=4.9u
 meas tran fg_max_n max v(xdut.xcore.xcn_g) from=2.75u to=4.9u
-let dg_p = v(xdut.xcore.xcp_d) - v(xdut.xcore.xcp_g)
-let dg_n = v(xdut.xcore.xcn_d) - v(xdut.xcore.xcn_g)
+let dg_p = v(xdut.xcore.xcp_d1) - v(xdut.xcore.xcp_g)
+let dg_n = v(xdut.xcore.xcn_d1) - v(xdut.xcore.xcn_g)
 meas tran dg_min_p min dg_p from=2.75u to=4.9u
 meas tran dg_min_n min dg_n from=2.75u to=4.9u
 * common mode down: lowest X

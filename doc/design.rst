@@ -15,9 +15,19 @@ so X copies the gate with a fixed VGS. The follower's body effect gives X only
 about 0.84 of the gate swing, so we size the capacitive divider to 0.476 and get
 a = 0.4 from the input to X, which is the attenuation that Gm = 2Ka/R assumes.
 
-X sits at 0.4 V and sinks 2 IB through a wide-swing cascode. At 0.35 V the sink's
-cascode slipped into triode at ff_hot, and its conductance made the main pair
-and the replica disagree (see the notes on the corners). Node D drives the floating gates of
+M1's drain is node D behind an nfet cascode, XM1C, whose gate is VDD and whose bulk
+is its own source in a p-well inside deep n-well. Node D moves with MI's current, and
+per gate volt it moves four times more in the replica (R/4) than in the main pair (R).
+Without the cascode, M1's gate-drain capacitance loaded the follower gate by that
+swing and DIBL moved M1's VGS with it, so the replica's attenuation came out 1.2 %
+(tt) to 1.8 % (ff_hot) below the main pair's. The body tie keeps M1's drain at 0.91 V
+at ss_cold, enough for the highest follower gate in a burst.
+
+X sits near 0.5 V and sinks 2 IB through a wide-swing cascode. The sink's output
+conductance adds g X to MI's current, again four times more per unit of iR in the
+main pair than in the replica. At X = 0.39 V its cascode had 0.14 V at ff_hot and the
+main pair's Gm came out 3.7 % above the replica's from this term alone (notes on the
+systematic Gm error). Node D drives the floating gates of
 the mirror input MI and output MO through CD. MI closes the flipped-voltage-follower
 loop and carries IB + iR, and MO copies it with gain K. R = 20 kOhm sits between
 the two X nodes as eight resistor units with a centre tap.
@@ -60,7 +70,7 @@ Reset and auto-zero
 In SLEEP and RESET every floating gate is reset:
 
 * the follower gates sit at VFOL, the gate level of a follower replica whose
-  source is held at 0.4 V, through a transmission gate;
+  source is held near 0.5 V on 0.5 R, through a transmission gate;
 * the MI gate follows node D through a reset source follower, so MI carries
   exactly 2 IB - IB and node D sits one VGS above that gate. The follower's bulk
   is its source (its own p-well in deep n-well), because with body effect node D

@@ -38,7 +38,7 @@ A case that no run covers yet is named as such and stands in signoff/pending.
      - Budget did not close
      - Auto-zero reset of MI and MO, large current sources, ITUN source of 1 GOhm.
      - Rows gm_20_mismatch, gm_40_mismatch and gm_80_mismatch (10 seeds at tt,
-       figures in the README) and gm_20_mismatch_ss_cold. The 100-seed record
+       ss_cold and ff_hot, figures in the README). The 100-seed record
        (``make review-r2``, 40 uS, tt, schematic): mean 41.17 uS, sigma
        0.667 uS or 1.62 %, 39.78 to 43.05 uS, over the 1.3 % sigma budget
        (pending). Three sigma plus the 2.9 % systematic excess is 7.8 %,

@@ -200,10 +200,10 @@ def crossings(args):
                         "READY (us)", "MO VSD, replica A (V)", "MO VSD - VDSAT (V)", "VF2 (V)", "VF2 above OTA floor (V)",
                         "E - VE0 (mV)"], circuit_rows)
     block = markdown(["Crossing"] + [title for _, _, title, _, _ in BLOCK_COLUMNS], block_rows)
-    text = (f"Whole circuit, signoff sim {args.config}, schematic. Gm rows as signoff judged them; "
-            f"headroom at ITUN 20 uA, 0.2 us after READY\n\n{circuit}\n\n"
+    text = (f"Whole circuit, signoff sim {args.config}: Gm rows as signoff judged them, on the extracted "
+            f"core; headroom on the schematic at ITUN 20 uA, 0.2 us after READY\n\n{circuit}\n\n"
             f"Least MO VSD - VDSAT in replica A: {least:.3f} V at {where}, with {vsd:.3f} V across MO\n\n"
-            f"Block benches\n\n{block}")
+            f"Block benches, schematic\n\n{block}")
     return text, misses
 
 
