@@ -17,33 +17,34 @@ Healm is a power-gated, replica-tuned transconductor macro in SKY130 for continu
 
 ## Results
 
-Every figure is from the schematic: transistors with junction areas and estimated wire loads, the sequencer as synthesised kit cells, and no layout yet. They come from `signoff run signoff/healm.toml` inside `.ci/run` on a fresh clone of these sources (34.5 minutes on 8 cores for the whole of CI, over its 30-minute target: see signoff/pending and the notes on CI time). Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, R and C high) and ff_hot (1.98 V, 125 C, R and C low). The specification's mismatch rows take 10 fixed seeds at tt; the project adds gm_20_mismatch_ss_cold, the same 10 seeds at ss_cold. The rows marked "extracted core" in the specification are judged on the schematic until the drawn core replaces it in signoff/healm.toml. The table predates the drawn core: its runs had the estimated wire loads that the core's netlists no longer carry.
+The figures come from `signoff run signoff/healm.toml` inside `.ci/run` on a fresh clone with an empty HOME (37.5 minutes on 8 cores for the whole of CI, over its 30-minute target). The signal core is simulated from its drawn layout's C-only extraction (layout/healm_core.tcl) in every bench; the bias, tuning and sequencer blocks are transistor schematics with junction areas and estimated wire loads. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, R and C high) and ff_hot (1.98 V, 125 C, R and C low). The mismatch rows take 10 fixed seeds at each of the three corners. In that run the wake bench did not run for the new row release_gate_floor (its row lacked the ITUN values, since mended); `signoff sim signoff/healm.toml wake --corner tt` gives 0.423 V there, and the schematic run at ss_cold 0.081 V.
 
 | Row | Limit | Least | Greatest | Worst at | Status |
 |---|---|---|---|---|---|
-| function_tt: Gm at ITUN 10 uA | 36 to 44 uS | 41.25 | 41.25 | tt, 10 uA | met |
-| function: Gm at ITUN 10 uA, every corner | 36 to 44 uS | 40.8 | 42.87 | ff_hot, 10 uA | met |
-| gm_20 | 18 to 22 uS | 20.49 | 21.5 | ff_hot, 5 uA | met |
-| gm_40 | 36 to 44 uS | 40.8 | 42.87 | ff_hot, 10 uA | met |
-| gm_80 | 72 to 88 uS | 80.09 | 85.38 | ff_hot, 20 uA | met |
-| gm_20_mismatch (10 seeds, tt) | 18 to 22 uS | 20.08 | 21.58 | tt, 5 uA sample 7 | met |
-| gm_40_mismatch (10 seeds, tt) | 36 to 44 uS | 40.08 | 43 | tt, 10 uA sample 7 | met |
-| gm_80_mismatch (10 seeds, tt) | 72 to 88 uS | 79.75 | 85.18 | tt, 20 uA sample 7 | met |
-| gm_20_mismatch_ss_cold (project row, 10 seeds, ss_cold) | 18 to 22 uS | 19.75 | 21.52 | ss_cold, 5 uA sample 7 | met |
-| bandwidth_80 | at least 25 MHz | 102.5 | 141.3 | ff_hot, 20 uA | met |
-| bandwidth_80_stretch | at least 50 MHz | 102.5 | 141.3 | ff_hot, 20 uA | met (stretch) |
-| thd_40 | at most -45 dBc | -75.5 | -50.81 | ff_hot, 10 uA | met |
-| thd_40_stretch | at most -55 dBc | -75.5 | -50.81 | ff_hot, 10 uA | missed (stretch) |
-| wake_up | at most 3 us | 0.852 | 1.413 | ff_hot, 5 uA | met |
-| drift (ff_hot) | at most 5 % | 0.02721 | 0.02742 | ff_hot, 20 uA | met |
-| supply_power_down (ff_hot) | at most 20 uA | 1.071 | 1.071 | ff_hot | met |
-| supply_active (tt, 40 uS) | at most 1.8 mA | 1.07 | 1.07 | tt, 10 uA | met |
-| stability_bias | at most 10 % | 0 | 0.002012 | tt | met |
-| stability_tuning | at most 10 % | 0.0003364 | 0.001464 | ff_hot | met |
-| stability_conveyor | at most 10 % | 6.105e-05 | 0.0001759 | ff_hot | met |
+| function_tt: Gm at ITUN 10 uA | 36 to 44 uS | 40.31 | 40.31 | tt | met |
+| function: every corner | 36 to 44 uS | 40.14 | 40.90 | ff_hot | met |
+| gm_20 (extracted core) | 18 to 22 uS | 20.16 | 20.52 | ff_hot | met |
+| gm_40 (extracted core) | 36 to 44 uS | 40.14 | 40.90 | ff_hot | met |
+| gm_80 (extracted core) | 72 to 88 uS | 78.73 | 81.44 | ff_hot | met |
+| gm_20_mismatch (10 seeds, 3 corners) | 18 to 22 uS | 19.73 | 21.06 | ff_hot, sample 8 | met |
+| gm_40_mismatch (10 seeds, 3 corners) | 36 to 44 uS | 39.34 | 42.02 | ff_hot, sample 8 | met |
+| gm_80_mismatch (10 seeds, 3 corners) | 72 to 88 uS | 77.42 | 83.63 | ff_hot, sample 8 | met |
+| bandwidth_80 (extracted core) | at least 25 MHz | 74.8 | 113.4 | ff_hot | met |
+| bandwidth_80_stretch | at least 50 MHz | 74.8 | 113.4 | ff_hot | met (stretch) |
+| thd_40 (extracted core) | at most -45 dBc | -79.0 | -72.0 | ss_cold | met |
+| thd_40_stretch | at most -55 dBc | -79.0 | -72.0 | ss_cold | met (stretch) |
+| wake_up | at most 3 us | 1.09 | 2.03 | ss_cold, 5 uA | met |
+| drift (ff_hot) | at most 5 % | 0.001 | 0.021 | ff_hot, 5 uA | met |
+| supply_power_down (ff_hot) | at most 20 uA | 1.07 | 1.07 | ff_hot | met |
+| supply_active (tt, 40 uS) | at most 1.8 mA | 1.07 | 1.07 | tt | met |
+| stability_bias, _tuning, _conveyor | at most 10 % | 0 | 0.040 | tt | met |
+| stability_vfol_buffer (project row) | at most 10 % | 0 | 0.003 | ff_hot | met |
+| stability_ve0_buffer (project row) | at most 10 % | 0.58 | 1.53 | ff_hot | met |
 | model_gm, logic_*, flow_* | | | | | not built yet (signoff/pending) |
 
-The mismatch rows carry the least margin. Without mismatch the main pair sits 0.1 % to 7.5 % above ITUN / VT over the corners (41.25 uS at tt for 40 uS, most at ff_hot), and 100 seeds at 40 uS and tt (`make review-r2`) give a sigma of 1.62 %, over the 1.3 % budget of the plan, with 39.78 to 43.05 uS. At ss_cold the mirrors sit in weak inversion and the spread there is about 2.8 % sigma (notes on ss_cold mismatch). The open-loop VF2 sweep (`make review-r1`) shows at tt the replica's mirror ratio within 0.92 % of the main pair's from 14 to 101 uS, so at tt the excess does not come from the replica's reading of K.
+`signoff run signoff/healm_core.toml` ends in SIGNOFF PASS: DRC and LVS clean, and its row core_replica_match (replica against main pair at VF2 = VF1, extracted core) reads -0.27 % at tt, +0.02 % at ss_cold and -1.82 % at ff_hot against 3 %. Without mismatch the main pair sits within 2.6 % of ITUN / VT at the three corners (worst 20.52 uS at 20 uS and ff_hot). The crossings of the supply and temperature ranges (`make -j3 crossings`, extracted core) meet every Gm row, with +3.6 % at 20 uS at ss, 1.62 V, 125 C and R low the largest excess.
+
+The wake-up figure at 5 uA reads 2.03 us at ss_cold and tt, which is when READY gates the clock: the output settles earlier but moves by more than 2 % of its small 5 uA-target signal at that edge. This was seen in the last run and not investigated.
 
 ## Commands
 
@@ -87,4 +88,4 @@ Two more runs stay out of CI. `make -j3 blocks` runs the bias and tuning block b
 
 ## Status
 
-What is not met or not built yet is listed in signoff/pending, which CI prints. The core is drawn but signoff/healm.toml still simulates its schematic, the real-number model and the sequencer's own bench and flow are not built, so their rows stand there.
+What is not met or not built yet is listed in signoff/pending, which CI prints. The real-number model and the sequencer's own bench and flow are not built, so their rows stand there.

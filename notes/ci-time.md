@@ -19,3 +19,8 @@ clock's real edges costs time steps over the whole circuit, before READY and aft
 would cut the time without touching the benches' stimulus: a lighter simulation of those
 edges (integration settings proven on the sequencer's own transistor test first), and the
 real-number model carrying the long records once it exists.
+
+| 3 | TUNE state 13 clocks instead of 21 and every bench 0.7 us shorter; mismatch rows at three corners (50 more gm runs); core simulated from its extraction | 37.5 min | 2038 s | not read |
+
+Attempt 3 ran on a fresh clone with an empty HOME. The shorter benches took back most of
+the 50 extra mismatch runs, but CI is still over its target.
