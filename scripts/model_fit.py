@@ -97,3 +97,11 @@ def quadratic_through(x, y):
         raise wf.WaveError("no points to fit")
     c = list(np.polyfit(x, y, order)[::-1]) if order > 0 else [float(y[0])]
     return [float(v) for v in c] + [0.0] * (3 - len(c))
+
+
+def worst_by_magnitude(values):
+    """The value farthest from zero, with its sign."""
+    values = list(values)
+    if not values:
+        raise wf.WaveError("no values to pick from")
+    return max(values, key=abs)
