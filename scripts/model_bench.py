@@ -20,6 +20,7 @@ LEVELS = 10
 LEVEL_START = 1.0e-6
 LEVEL_SPAN = 0.25e-6
 TPLATE = 0.75e-6
+FIT_MARGIN = 0.09
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 
 # The stand-in's law before the law run: K falls 1/e per 0.216 V, I_A and I_B at K (IB +- iR)
@@ -212,6 +213,14 @@ def main():
     law = pool.submit(law_run, env, start["vf1"], start["eb"])
     references[40] = pool.submit(reference_run, env, 10e-6, 40)
     levels, cvf2 = law.result()
+
+    # Levels around the three targets only: at the ends of the sweep a stack leaves saturation
+    # (ss_cold: the main pair's Gm stops rising near 100 uS), which no cubic follows
+    rough = {target: fit.rough_crossing([level["dv"] for level in levels],
+                                        [level["ia"] - level["ib"] for level in levels], 4 * itun)
+             for itun, target in TARGETS}
+    levels = [level for level in levels
+              if rough[80] - FIT_MARGIN <= level["dv"] <= rough[20] + FIT_MARGIN]
     dv = [level["dv"] for level in levels]
     gm_law = fit.log_cubic(dv, [level["gm"] for level in levels], "main pair Gm")
     rep_law = fit.log_cubic(dv, [level["ia"] - level["ib"] for level in levels], "replica I_A - I_B")

@@ -32,6 +32,17 @@ def log_cubic_value(coefficients, x):
     return float(np.exp(np.polyval(coefficients[::-1], x)))
 
 
+def rough_crossing(x, y, target):
+    """x where a falling, positive y meets target, by log-linear interpolation between levels."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if not np.all(y > 0) or not np.all(np.diff(y) < 0):
+        raise wf.WaveError(f"levels do not fall steadily: {y}")
+    if not y[-1] <= target <= y[0]:
+        raise wf.WaveError(f"target {target:.4g} lies outside the levels {y[-1]:.4g} to {y[0]:.4g}")
+    return float(np.interp(np.log(target), np.log(y[::-1]), x[::-1]))
+
+
 def solve_falling(coefficients, target, low, high):
     """dv in [low, high] where the falling law exp(cubic) meets target."""
     f_low = log_cubic_value(coefficients, low) - target

@@ -108,3 +108,14 @@ def test_quadratic_through_three_points():
     y = [1 + 2 * v + 3 * v * v for v in x]
     assert fit.quadratic_through(x, y) == pytest.approx([1, 2, 3], rel=1e-9)
     assert fit.quadratic_through([0.2], [5.0]) == [5.0, 0.0, 0.0]
+
+
+def test_rough_crossing_on_a_falling_law():
+    assert fit.rough_crossing(DV, law(DV), law(0.0)) == pytest.approx(0.0, abs=0.01)
+
+
+def test_rough_crossing_rejects_rising_levels_and_outside_target():
+    with pytest.raises(WaveError):
+        fit.rough_crossing(DV, law(DV)[::-1], law(0.0))
+    with pytest.raises(WaveError):
+        fit.rough_crossing(DV, law(DV), law(-0.5))
