@@ -1,0 +1,7 @@
+# Worst setup and hold slack at each corner, after the flow's final report
+set report [open $::env(REPORTS_DIR)/6_corner_slack.rpt w]
+foreach corner $::env(CORNERS) {
+    puts $report [format "setup %s %.4f" $corner [sta::worst_slack -max -corner $corner]]
+    puts $report [format "hold %s %.4f" $corner [sta::worst_slack -min -corner $corner]]
+}
+close $report
