@@ -33,8 +33,10 @@ module tb_reset;
 
     task automatic check_sleep(input string when);
         logic [8:0] now = outputs();
-        if ($isunknown(now)) begin
-            unknown_outputs++;
+        foreach (now[i]) begin
+            if ($isunknown(now[i])) begin
+                unknown_outputs++;
+            end
         end
         check(!$isunknown(now), $sformatf("%s: outputs %b have X or Z", when, now));
         check(now === SLEEP_OUTPUTS, $sformatf("%s: outputs %b, SLEEP is %b", when, now, SLEEP_OUTPUTS));
@@ -83,7 +85,7 @@ module tb_reset;
         upset(3'b101);
         upset(3'b110);
 
-        $display("logic.unknown_outputs = %0d", unknown_outputs);
+        $display("unknown_outputs = %0d", unknown_outputs);
         if (failures == 0) begin
             $display("PASS: reset test, %0d checks", checks);
             $display("%0d passed, %0d failed", checks - failures, failures);
