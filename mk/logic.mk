@@ -17,7 +17,7 @@ define seq_run_bench
 endef
 
 .PHONY: seq test-logic test-logic-reset test-logic-order test-logic-gates \
-	test-logic-spice-tt test-logic-spice-ff_hot
+	test-logic-spice-tt test-logic-spice-ff_hot logic-bench
 
 seq: $(SEQ_NETLIST).sp
 
@@ -37,7 +37,7 @@ $(SEQ_NETLIST).sp: $(SEQ_NETLIST).json scripts/seq_spice.tcl $(SEQ_CELL_SPICE)
 
 # Tests
 test-logic: test-logic-reset test-logic-order test-logic-gates \
-	test-logic-spice-tt test-logic-spice-ff_hot
+	test-logic-spice-tt test-logic-spice-ff_hot logic-bench
 	@echo "PASS: all sequencer logic tests"
 
 test-logic-reset: $(SEQ_TESTS)/tb_reset.sv $(SEQ_RTL)
@@ -66,3 +66,11 @@ test-logic-spice-tt test-logic-spice-ff_hot: test-logic-spice-%: \
 		|| { tail -20 ../spice_$*.log; exit 1; }
 	tclsh $(SEQ_TESTS)/check_figures.tcl "transistor-level sequencer, $*" \
 		$(SEQ_LOGS)/spice_$*.log $(SEQ_SPICE_LIMITS)
+
+# Sequencer bench around the real-number model, as signoff runs it
+HEALM_PARAMS ?= model/healm_gm_tt.params
+
+logic-bench: $(SEQ_TESTS)/tb_logic.sv $(SEQ_TESTS)/tb_reset.sv $(SEQ_RTL) model/healm_gm.sv \
+		$(SEQ_NETLIST).v $(SEQ_NETLIST).sp scripts/logic_bench.py
+	python3 scripts/logic_bench.py --params $(HEALM_PARAMS) --netlist $(SEQ_NETLIST).sp \
+		--out $(SEQ_LOGS)/bench
