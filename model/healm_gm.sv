@@ -184,8 +184,9 @@ module healm_gm #(
         itun_pin = (ITUN > 1e-9) ? ITUN : 1e-9;
         vin = INP - INN;
 
-        // Sleep and reset: no output, floating gates follow the input
-        if (!bias_en || fg_reset) begin
+        // Sleep and reset: no output, floating gates follow the input. An unknown control
+        // counts as sleep, as the sequencer's own decode does.
+        if (bias_en !== 1'b1 || fg_reset !== 1'b0) begin
             released = 1'b0;
             plated = 1'b0;
             dv = 0.0;
@@ -197,7 +198,7 @@ module healm_gm #(
                 t_release = now;
                 vin_zero = vin;
             end
-            if (plate && !plated) begin
+            if (plate === 1'b1 && !plated) begin
                 plated = 1'b1;
                 t_plate = now;
             end
