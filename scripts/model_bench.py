@@ -139,12 +139,13 @@ def shape_run(env, vf1, eb, dvs):
             out.write(" ".join(f"{value:.12e}" for value in row) + "\n")
     pole = run_script([os.path.join(ROOT, "scripts/bw.py"), "step.dat", "vin", "iout", "1.2u"], folder)
 
+    # The last whole cycle of each sine
     ramps = {}
-    for target, start in ((20, 1.56e-6), (40, 2.26e-6), (80, 2.96e-6)):
-        keep = (time >= start) & (time <= start + 0.58e-6)
-        ramps[target] = fit.odd_terms(vin[keep], iout[keep])
+    for target, start in ((20, 2.1e-6), (40, 3.75e-6), (80, 5.4e-6)):
+        keep = (time >= start) & (time <= start + 1.0e-6)
+        ramps[target] = fit.static_terms(time[keep], vin[keep], iout[keep])
 
-    drift = (fit.slope(time, fg_main, 3.8e-6, 4.55e-6), fit.slope(time, fg_rep, 3.8e-6, 4.55e-6))
+    drift = (fit.slope(time, fg_main, 6.65e-6, 7.4e-6), fit.slope(time, fg_rep, 6.65e-6, 7.4e-6))
     return pole["bw_mhz"] * 1e6, ramps, drift
 
 

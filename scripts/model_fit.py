@@ -80,15 +80,21 @@ def settling(time, value, start, final):
     return delay, float(-1.0 / slope)
 
 
-def odd_terms(vin, iout):
-    """Second, third and fifth-order terms of a transfer, relative to its slope at zero."""
+def static_terms(time, vin, iout):
+    """Second, third and fifth-order terms of a transfer, relative to its slope at zero.
+
+    The output lags a fast input, so the fit carries a term in dvin/dt beside the polynomial;
+    without it the lag's loop reads as odd-order distortion."""
+    time = np.asarray(time, dtype=float)
     vin = np.asarray(vin, dtype=float)
     iout = np.asarray(iout, dtype=float)
     if len(vin) < 20 or np.ptp(vin) < 0.5:
-        raise wf.WaveError("the ramp spans too little input")
-    p = np.polyfit(vin, iout, 5)[::-1]
+        raise wf.WaveError("the input spans too little of its range")
+    rate = np.gradient(vin, time)
+    basis = np.column_stack([vin ** k for k in range(6)] + [rate])
+    p, *_ = np.linalg.lstsq(basis, iout, rcond=None)
     if not p[1] > 0:
-        raise wf.WaveError("the ramp's slope at zero is not positive")
+        raise wf.WaveError("the transfer's slope at zero is not positive")
     return float(p[2] / p[1]), float(p[3] / p[1]), float(p[5] / p[1])
 
 

@@ -69,23 +69,34 @@ def test_settling_rejects_a_loop_that_never_moves():
         fit.settling(time, np.zeros_like(time), 0.5e-6, 0.1)
 
 
-def test_odd_terms_known_polynomial():
-    vin = np.linspace(-0.5, 0.5, 301)
-    iout = 40e-6 * (vin + 0.01 * vin ** 2 - 0.02 * vin ** 3 + 0.005 * vin ** 5) + 1e-7
-    hd2, hd3, hd5 = fit.odd_terms(vin, iout)
-    assert (hd2, hd3, hd5) == pytest.approx((0.01, -0.02, 0.005), rel=1e-6)
+def sine_record(lag=0.0):
+    time = np.linspace(0, 1e-6, 2001)
+    vin = 0.5 * np.sin(2 * np.pi * 1e6 * time)
+    shifted = 0.5 * np.sin(2 * np.pi * 1e6 * (time - lag))
+    iout = 40e-6 * (shifted + 0.01 * shifted ** 2 - 0.02 * shifted ** 3 + 0.005 * shifted ** 5) + 1e-7
+    return time, vin, iout
 
 
-def test_odd_terms_sign_of_slope():
-    vin = np.linspace(-0.5, 0.5, 301)
+def test_static_terms_known_polynomial():
+    hd2, hd3, hd5 = fit.static_terms(*sine_record())
+    assert (hd2, hd3, hd5) == pytest.approx((0.01, -0.02, 0.005), rel=1e-4)
+
+
+def test_static_terms_ignore_a_lag():
+    hd2, hd3, hd5 = fit.static_terms(*sine_record(lag=2e-9))
+    assert hd3 == pytest.approx(-0.02, abs=1e-3)
+
+
+def test_static_terms_sign_of_slope():
+    time, vin, iout = sine_record()
     with pytest.raises(WaveError):
-        fit.odd_terms(vin, -40e-6 * vin)
+        fit.static_terms(time, vin, -iout)
 
 
-def test_odd_terms_rejects_short_ramp():
-    vin = np.linspace(-0.1, 0.1, 301)
+def test_static_terms_reject_small_input():
+    time, vin, iout = sine_record()
     with pytest.raises(WaveError):
-        fit.odd_terms(vin, 40e-6 * vin)
+        fit.static_terms(time, 0.1 * vin, iout)
 
 
 def test_slope_of_a_line():
