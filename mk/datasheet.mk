@@ -1,0 +1,33 @@
+# Datasheet runs and plots, outside CI
+
+DATASHEET        := build/datasheet
+DATASHEET_DOC    := doc/datasheet
+DATASHEET_GM     := 4u 5u 7u 10u 14u 20u 22u
+DATASHEET_BW     := 20u
+DATASHEET_WAKE   := 5u 10u 20u
+DATASHEET_RUNS   := $(foreach corner,$(CORNERS),$(DATASHEET_GM:%=$(DATASHEET)/gm-$(corner)-%.rc)) \
+	$(CORNERS:%=$(DATASHEET)/bw-%-$(DATASHEET_BW).rc) $(DATASHEET_WAKE:%=$(DATASHEET)/wake-tt-%.rc)
+DATASHEET_INPUTS := $(CONFIG) signoff/healm.limits.toml build/healm_seq.sp build/layout/healm_core.gds \
+	$(wildcard circuits/*.sp) $(wildcard benches/*.sp) scripts/gm.py scripts/bw.py scripts/settle.py
+THD_CSV          ?= build/model/thd_sweep.csv
+
+.PHONY: datasheet-runs datasheet-plots
+datasheet-runs: $(DATASHEET_RUNS)
+
+# One run a target, bench-corner-ITUN, so make -j3 keeps three simulations at most. signoff
+# sim exits non-zero whenever a row misses, and a gm run off the three targets (4 uA, say)
+# always misses one, so the status is kept in the .rc file and the plot script judges each
+# run by its own files.
+$(DATASHEET)/%.rc: $(DATASHEET_INPUTS)
+	mkdir -p $(DATASHEET)
+	bench=$(word 1,$(subst -, ,$*)); corner=$(word 2,$(subst -, ,$*)); itun=$(word 3,$(subst -, ,$*)); \
+	/usr/bin/time -f "$* %e s wall, %U s user" -o $(DATASHEET)/$*.time \
+		$(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner --at itun=$$itun -j 1 --samples 0 \
+		--out $(DATASHEET)/$* > $(DATASHEET)/$*.txt 2>&1; echo $$? > $@; \
+	cat $(DATASHEET)/$*.time
+
+# THD comes from the model's sweep; THD_CSV=FILE plots another file of the same header
+datasheet-plots:
+	python3 scripts/datasheet_plots.py --runs $(DATASHEET) --out $(DATASHEET_DOC) --corners $(CORNERS) \
+		--gm-itun $(DATASHEET_GM) --bw-itun $(DATASHEET_BW) --wake-itun $(DATASHEET_WAKE) --wake-corner tt \
+		--thd-csv $(THD_CSV)
