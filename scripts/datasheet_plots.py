@@ -236,11 +236,11 @@ def plot_freq_response(args, path):
                       label=f"{corner}, {bandwidth:.1f} MHz")
 
     axes.axhline(-3, color="0.3", linestyle="--", linewidth=1, label="-3 dB")
-    axes.set_xlim(1, 1000)
-    axes.set_ylim(-12, 3)
+    axes.set_xlim(1, 500)
+    axes.set_ylim(-12, 2)
     axes.set_xlabel("Frequency (MHz)")
     axes.set_ylabel("|Gm(f)| / Gm(0) (dB)")
-    axes.set_title(f"Frequency response at {gm_target:.0f} uS (ITUN {args.bw_itun}A), bw bench")
+    axes.set_title(f"Frequency response at {gm_target:.0f} uS (ITUN {gm_target * VT:g} uA), bw bench")
     axes.legend(loc="lower left")
     note(axes, single_source(sources, "freq_response"))
     save(figure, path)
@@ -250,8 +250,8 @@ def plot_freq_response(args, path):
 
 def plot_wake_up(args, path):
     sources, ready_times = [], []
-    figure, axes = plt.subplots()
-    axes.axhspan(1 - WAKE_BAND, 1 + WAKE_BAND, color="0.85", label="$\\pm$2 % band")
+    figure, (whole, detail) = plt.subplots(2, 1, sharex=True, gridspec_kw={"height_ratios": [3, 2]})
+    detail.axhspan(1 - WAKE_BAND, 1 + WAKE_BAND, color="0.85", label="$\\pm$2 % band")
 
     for text in args.wake_itun:
         out, folder = run_of(args.runs, "wake", args.wake_corner, text, "wake.dat")
@@ -275,26 +275,30 @@ def plot_wake_up(args, path):
         relative = kept["signal"] / kept["final"]
         settled = figures["wake_us"]
         gm = 1e6 * wf.quantity(text) / VT
-        print(f"wake {args.wake_corner} itun={text}: wake_us = {settled:.4g}, ready_us = {ready:.4g} "
-              f"(gm run), final iout = {1e6 * kept['final']:.4g} uA")
-        line, = axes.plot(time, relative, linewidth=1.2, label=f"{gm:.0f} uS, within 2 % at {settled:.2f} us")
-        axes.plot([settled], [np.interp(settled, time, relative)], marker="o", markersize=5,
-                  color=line.get_color())
+        after_ready = (time >= ready) & (time <= ready + 0.1)
+        kick = np.max(np.abs(relative[after_ready] - 1)) if np.any(after_ready) else float("nan")
+        print(f"wake {args.wake_corner} itun={text}: wake_us = {settled:.4g}, ready_us = {ready:.4g} (gm run), "
+              f"final iout = {1e6 * kept['final']:.4g} uA, largest move in 0.1 us after READY = "
+              f"{100 * kick:.2f} % ({1e6 * kick * abs(kept['final']):.3g} uA)")
+        line, = whole.plot(time, relative, linewidth=1.1, label=f"{gm:.0f} uS, within 2 % at {settled:.2f} us")
+        detail.plot(time, relative, linewidth=1.1, color=line.get_color())
+        detail.plot([settled], [np.interp(settled, time, relative)], marker="o", markersize=5,
+                    color=line.get_color())
 
-    if max(ready_times) - min(ready_times) < 1e-3:
-        axes.axvline(ready_times[0], color="0.2", linestyle=":", linewidth=1.2,
-                     label=f"READY, {ready_times[0]:.3f} us")
-    else:
-        for ready in ready_times:
-            axes.axvline(ready, color="0.2", linestyle=":", linewidth=1)
-        axes.plot([], [], color="0.2", linestyle=":", label="READY")
-    axes.set_xlim(0, time[-1])
-    axes.set_ylim(-0.1, 1.2)
-    axes.set_xlabel("Time from PD falling (us)")
-    axes.set_ylabel("Output current / final value")
-    axes.set_title(f"Wake-up at {args.wake_corner}, 0.2 V differential input, wake bench")
-    axes.legend(loc="upper left")
-    note(axes, single_source(sources, "wake_up"))
+    for axes in (whole, detail):
+        for ready in sorted(set(round(value, 3) for value in ready_times)):
+            axes.axvline(ready, color="0.2", linestyle=":", linewidth=1.2)
+    whole.plot([], [], color="0.2", linestyle=":", label="READY, " + ", ".join(
+        f"{value:.3f} us" for value in sorted(set(round(value, 3) for value in ready_times))))
+    whole.set_xlim(0, time[-1])
+    whole.set_ylabel("Iout / final")
+    whole.set_title(f"Wake-up at {args.wake_corner}, 0.2 V differential input from 0.8 us, wake bench")
+    whole.legend(loc="upper right", fontsize=8)
+    detail.set_ylim(1 - 3 * WAKE_BAND, 1 + 3 * WAKE_BAND)
+    detail.set_xlabel("Time from PD falling (us)")
+    detail.set_ylabel("Iout / final")
+    detail.legend(loc="upper right", fontsize=8)
+    note(detail, single_source(sources, "wake_up"))
     save(figure, path)
 
 
