@@ -121,8 +121,8 @@ def measure(bench, folder):
                 module.main()
             finally:
                 sys.setprofile(None)
-    except SystemExit as exit:
-        raise wf.WaveError(f"{script} on {folder}: {errors.getvalue().strip() or f'exit {exit.code}'}")
+    except SystemExit as stop:
+        raise wf.WaveError(f"{script} on {folder}: {errors.getvalue().strip() or f'exit {stop.code}'}")
     finally:
         sys.argv = saved_argv
         if saved_dir is None:
