@@ -1,4 +1,5 @@
-# Datasheet runs and plots, outside CI
+# Datasheet runs and plots, outside CI. The wake runs at ss_cold and ff_hot feed the
+# datasheet's results table, and the plot draws tt alone.
 
 DATASHEET        := build/datasheet
 DATASHEET_DOC    := doc/datasheet
@@ -6,7 +7,8 @@ DATASHEET_GM     := 4u 5u 7u 10u 14u 20u 22u
 DATASHEET_BW     := 20u
 DATASHEET_WAKE   := 5u 10u 20u
 DATASHEET_RUNS   := $(foreach corner,$(CORNERS),$(DATASHEET_GM:%=$(DATASHEET)/gm-$(corner)-%.rc)) \
-	$(CORNERS:%=$(DATASHEET)/bw-%-$(DATASHEET_BW).rc) $(DATASHEET_WAKE:%=$(DATASHEET)/wake-tt-%.rc)
+	$(CORNERS:%=$(DATASHEET)/bw-%-$(DATASHEET_BW).rc) \
+	$(foreach corner,$(CORNERS),$(DATASHEET_WAKE:%=$(DATASHEET)/wake-$(corner)-%.rc))
 DATASHEET_INPUTS := $(CONFIG) signoff/healm.limits.toml build/healm_seq.sp build/layout/healm_core.gds \
 	$(wildcard circuits/*.sp) $(wildcard benches/*.sp) scripts/gm.py scripts/bw.py scripts/settle.py
 THD_CSV          ?= build/model/thd_sweep.csv
