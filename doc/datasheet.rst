@@ -1,0 +1,405 @@
+Healm datasheet
+===============
+
+Healm is a transconductor macro in SKY130 for continuous-time Gm-C filters. Its
+transconductance follows a bench current, Gm = ITUN / VT, from 20 to 80 uS without
+trimming, and it sleeps between bursts and wakes in about 2 us.
+
+Each input drives a floating-gate source follower that attenuates it by a = 0.4, and
+the two followers drive second-generation current conveyors that hold R = 20 kOhm
+between their X nodes. Floating-gate pfet mirrors copy the conveyor currents to the
+outputs with gain K, so Gm = 2Ka/R = 40 uS x K. A replica pair of conveyors, stepped
+by VT = 250 mV, sets K through the control voltage VF2 so that the replica's current
+matches ITUN whatever R does. A 10 MHz sequencer resets the floating gates, closes the
+tuning loop and raises READY after PD falls. The Healm circuit notes explain each block.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 26 50
+
+   * - Pin
+     - Direction
+     - Level
+     - Notes
+   * - VDD, VSS
+     - supply
+     - 1.62 to 1.98 V
+     - One supply for the analog blocks and the sequencer
+   * - INP, INN
+     - input
+     - any common mode at release, then up to 1.0 Vpp differential
+     - Capacitive (floating-gate plates), no DC path. The level at release becomes
+       the zero of the burst
+   * - OUTP, OUTN
+     - output
+     - current, Gm x (INP - INN) differential
+     - Must be held near VDD/2 by the load
+   * - VREF
+     - input
+     - 1.000 V
+     - Sets the bias current IB = VREF / R_B (50 uA at nominal R)
+   * - TUNP, TUNN
+     - input
+     - 0.45 V and 0.20 V
+     - Replica plates. VT = TUNP - TUNN
+   * - ITUN
+     - input
+     - 5 to 20 uA into the pin
+     - Sets Gm. Source impedance 1 GOhm or more
+   * - PD
+     - input
+     - high sleeps, low wakes
+     - Asynchronous reset of the sequencer. Must be high at power-up
+   * - CLK
+     - input
+     - 10 MHz
+     - Free-running. The macro gates its own copy
+   * - READY
+     - output
+     - high when Gm has settled
+     -
+
+Tuning law
+----------
+
+At TUNE the replica's plate A steps from TUNN to TUNP, so the replica's resistor
+(R/4) carries iR = aVT / (R/4), about 20 uA. Its two mirror outputs then differ by
+2K iR, which is compared at node E with four copies of ITUN. An OTA integrates E
+against VE0 onto the hold capacitor whose voltage is VF2, and moves K until the two
+are equal. At balance::
+
+    Gm = 2Ka/R = ITUN / VT
+
+so ITUN = 5, 10 and 20 uA give 20, 40 and 80 uS. For example, a filter that needs
+60 uS takes ITUN = 15 uA. Because the replica is built of the same conveyors at the
+same IB, it measures the incremental mirror gain that the main pair transconducts
+with, and the spread of R drops out.
+
+K spans 0.35 to 2.8. At nominal R that is 14 to 112 uS, but R (res_high_po) moves
+by about -17 % to +21 % over the corners and the temperature range, so the 20 to
+80 uS targets already need K from 0.41 to 2.41 (design estimate). The gm bench was
+run from ITUN = 4 to 22 uA at tt, ss_cold and ff_hot (``make datasheet-runs``,
+extracted core), and Gm stayed within -2.5 % and +2.9 % of ITUN / VT over that span
+(plot below).
+
+The top end is where the loop runs short first. At ss_cold and ITUN = 22 uA, VF2 has
+come down to 0.26 V, near the bottom of the OTA's output range, E has fallen to
+0.964 V from about 1.0 V, and Gm reads 85.8 uS, 2.5 % low. Beyond the K range the
+loop cannot balance, so VF2 stops at the end of the OTA's range and Gm no longer
+follows ITUN. If replica A's output device MO leaves saturation at the top end, the
+loop's sign reverses and VF2 latches at the rail until the next wake-up
+(Crossings of the supply and temperature ranges, Tuning loop latch). ITUN should
+therefore stay within 5 to 20 uA, with the runs above as the measured margin.
+
+Wake-up sequence
+----------------
+
+The sequencer (rtl/healm_seq.sv) runs on CLK. PD passes through a two-flop
+synchroniser on the free clock, and the state machine runs on a clock gated by the
+kit's clock-gate cell (sky130_fd_sc_hd__dlclkp), which stops it in SLEEP and after
+READY. The clock counts are RESET_CLOCKS = 5, RELEASE_CLOCKS = 1 and
+TUNE_CLOCKS = 13. Times below are from the first rising clock edge after PD falls
+(edge 1), at 10 MHz.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 26 14 46
+
+   * - State
+     - Entered at
+     - Time after edge 1
+     - Outputs
+   * - SLEEP
+     - PD high, asynchronously
+     -
+     - Bias off, every current source at its off rail, floating gates in reset,
+       READY low, clock gated
+   * - RESET
+     - edge 2 (synchroniser)
+     - 0.1 us
+     - Bias on, floating gates held in reset at their operating levels
+   * - RELEASE
+     - edge 7 (5 clocks)
+     - 0.6 us
+     - Floating-gate resets off
+   * - TUNE
+     - edge 8 (1 clock)
+     - 0.7 us
+     - Hold capacitor freed and plate A off TUNN, then plate A on TUNP half a clock
+       later
+   * - READY
+     - edge 21 (13 clocks)
+     - 2.0 us
+     - READY high, clock gated, tuning loop stays closed
+
+READY therefore rises 2.0 to 2.1 us after PD falls, depending on where PD falls in
+the clock period. The benches let PD fall 25 ns before a rising edge, and READY reads
+2.026 us at tt, ss_cold and ff_hot (gm bench, ``make datasheet-runs``) and at every
+crossing (``make -j3 crossings``). PD must stay low over two rising clock edges
+before the macro leaves SLEEP. Taking PD high sends the macro back to SLEEP at once,
+and PLATE is cleared ahead of TUNE so that the replica's plate switches never
+conduct together.
+
+The output current settles well before READY. At tt it is within 2 % of its final
+value from 1.32 us at 20 uS, 1.02 us at 40 uS and 1.27 us at 80 uS (wake bench,
+``make datasheet-runs``). The clock edges then kick the output by a fixed current
+whatever Gm is, about 0.07 uA on the edge before READY and 0.2 uA on the READY edge.
+Against the wake bench's small signal (0.2 V differential, 4 uA at 20 uS) that is
+4.9 % at 20 uS and 2.5 % at 40 uS, so the wake_up figure reads 2.03 us there, at
+READY. The same holds at 20 uS at ss_cold and at 20 and 40 uS at ff_hot, while the
+other cases settle between 1.09 us (ss_cold, 40 uS) and 1.37 us (ss_cold, 80 uS)
+(wake bench, ``make datasheet-runs``). The clock is stopped
+after READY, so nothing disturbs the output later.
+
+Operating conditions
+--------------------
+
+The macro is specified for these conditions. The last column gives what the
+benches apply, and through which source impedance.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 28 46
+
+   * - Condition
+     - Range
+     - In the benches
+   * - Supply VDD
+     - 1.62 to 1.98 V
+     - 1.8 V at tt, 1.62 V at ss_cold, 1.98 V at ff_hot
+   * - Temperature
+     - -40 to 125 C
+     - 27 C at tt, -40 C at ss_cold, 125 C at ff_hot
+   * - Input common mode
+     - any level from VSS to VDD at release, then within +-0.1 V of it
+     - VDD/2 through 1 kOhm at release in every bench, with a 0.1 V step after READY
+       in the thd bench. Other release levels are not simulated yet
+   * - Differential input
+     - within +-50 mV of zero at release, then up to 1.0 Vpp
+     - 0 V at release and a 1.0 Vpp sine at 1 MHz after READY in the thd bench,
+       50 mV through release in the release bench (``make review-r3``)
+   * - VREF
+     - 1.000 V
+     - through 1 kOhm
+   * - TUNP, TUNN
+     - 0.45 V and 0.20 V (VT = 250 mV)
+     - ideal sources
+   * - ITUN
+     - 5 to 20 uA into the pin, source impedance 1 GOhm or more
+     - current source with 1 GOhm in parallel
+   * - CLK
+     - 10 MHz
+     - 1 ns edges through 50 Ohm
+   * - Outputs
+     - held near VDD/2, 0.5 pF each
+     - VDD/2 through 50 Ohm, 0.5 pF on each pin
+
+Results
+-------
+
+Each row is the specification's with its limit, except the project's own rows,
+which are marked. The runs that made the figures are:
+
+* CI: ``signoff run signoff/healm.toml`` inside .ci/run on a fresh clone, as recorded in
+  the README (Results).
+* core: ``signoff run signoff/healm_core.toml``, which ends in SIGNOFF PASS.
+* datasheet: ``make -j3 datasheet-runs``, one ``signoff sim`` run for each bench,
+  corner and ITUN value, without mismatch samples.
+
+"Extracted" means that the signal core is simulated from its drawn layout's C-only
+extraction, with the bias, tuning and sequencer blocks as transistor schematics with
+junction areas and estimated wire loads. Corners are tt (1.8 V, 27 C), ss_cold
+(1.62 V, -40 C, R and C high) and ff_hot (1.98 V, 125 C, R and C low). The worst
+value is the one nearest its limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 16 12 20 12 14
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+     - Source
+     - Run
+   * - function_tt, Gm at ITUN 10 uA
+     - 36 to 44 uS
+     - 40.31 uS
+     - tt
+     - extracted
+     - CI
+   * - function, every corner
+     - 36 to 44 uS
+     - 40.90 uS
+     - ff_hot
+     - extracted
+     - CI
+   * - gm_20
+     - 18 to 22 uS
+     - 20.52 uS
+     - ff_hot
+     - extracted
+     - CI
+   * - gm_40
+     - 36 to 44 uS
+     - 40.90 uS
+     - ff_hot
+     - extracted
+     - CI
+   * - gm_80
+     - 72 to 88 uS
+     - 81.44 uS
+     - ff_hot
+     - extracted
+     - CI
+   * - gm_20_mismatch (10 seeds a corner)
+     - 18 to 22 uS
+     - 21.06 uS
+     - ff_hot, sample 8
+     - extracted
+     - CI
+   * - gm_40_mismatch (10 seeds a corner)
+     - 36 to 44 uS
+     - 42.02 uS
+     - ff_hot, sample 8
+     - extracted
+     - CI
+   * - gm_80_mismatch (10 seeds a corner)
+     - 72 to 88 uS
+     - 83.63 uS
+     - ff_hot, sample 8
+     - extracted
+     - CI
+   * - bandwidth_80
+     - at least 25 MHz
+     - 74.8 MHz
+     - ff_hot
+     - extracted
+     - CI
+   * - bandwidth_80_stretch
+     - at least 50 MHz
+     - 74.8 MHz
+     - ff_hot
+     - extracted
+     - CI
+   * - thd_40 (1 MHz, 1.0 Vpp)
+     - at most -45 dBc
+     - -72.0 dBc
+     - ss_cold
+     - extracted
+     - CI
+   * - thd_40_stretch
+     - at most -55 dBc
+     - -72.0 dBc
+     - ss_cold
+     - extracted
+     - CI
+   * - wake_up
+     - at most 3 us
+     - 2.03 us
+     - ss_cold, 5 uA
+     - extracted
+     - CI
+   * - drift (20 us window)
+     - at most 5 %
+     - 0.021 %
+     - ff_hot, 5 uA
+     - extracted
+     - CI
+   * - supply_power_down
+     - at most 20 uA
+     - 1.07 uA
+     - ff_hot
+     - extracted
+     - CI
+   * - supply_active (40 uS)
+     - at most 1.8 mA
+     - 1.07 mA
+     - tt
+     - extracted
+     - CI
+   * - stability_bias, stability_tuning, stability_conveyor (overshoot)
+     - at most 10 %
+     - 0.040 %
+     - tt
+     - extracted
+     - CI
+   * - stability_vfol_buffer (project row)
+     - at most 10 %
+     - 0.003 %
+     - ff_hot
+     - extracted
+     - CI
+   * - stability_ve0_buffer (project row)
+     - at most 10 %
+     - 1.53 %
+     - ff_hot
+     - extracted
+     - CI
+   * - release_gate_floor (project row)
+     - at least 0 V
+     - 0.081 V
+     - ss_cold, 10 uA
+     - extracted
+     - datasheet
+   * - core_replica_match, replica against main pair at VF2 = VF1 (project row)
+     - within 3 %
+     - -1.82 %
+     - ff_hot
+     - extracted
+     - core
+
+Every row is met, the stretch rows too. The CI run did not run release_gate_floor,
+whose row then lacked its ITUN values, so its figure comes from the wake bench at
+the three corners: 0.081 V at ss_cold, 0.423 V at tt and 0.971 V at ff_hot, the same
+at 5, 10 and 20 uA. Without mismatch Gm sits within 2.6 % of ITUN / VT at the three
+corners, and at the crossings of the supply and temperature ranges (``make -j3
+crossings``, extracted core) every Gm row is met, with 20.71 uS at 20 uS (+3.6 %) at
+ss, 1.62 V, 125 C and R low the largest excess (Crossings of the supply and
+temperature ranges).
+
+Not yet in this table
+~~~~~~~~~~~~~~~~~~~~~
+
+These rows stand in signoff/pending because their parts are still being built:
+
+* model_gm, the real-number model's Gm against the transistors (within 3 %).
+* logic_bench and logic_reset, the sequencer's self-checking bench around the model
+  and its Icarus reset test as a bench that signoff reads.
+* flow_violations, flow_setup_slack and flow_hold_slack, the sequencer through the
+  stock OpenROAD flow.
+
+Plots
+-----
+
+The plots are generated by scripts/datasheet_plots.py (``make datasheet-plots``) from
+the runs of ``make -j3 datasheet-runs``.
+
+.. image:: datasheet/gm_itun.png
+
+Gm against ITUN from the gm bench at ITUN = 4, 5, 7, 10, 14, 20 and 22 uA, at tt,
+ss_cold and ff_hot, extracted core, against the ideal ITUN / VT and its +-10 % band.
+Every one of the 21 runs gave its point.
+
+.. image:: datasheet/freq_response_80.png
+
+Gm(f) normalised to DC at 80 uS (ITUN = 20 uA), from the bw bench's 20 mV
+differential step at 3.0 us at the three corners, extracted core, converted by the
+bw row's own script: 88.3 MHz at tt, 113.4 MHz at ss_cold and 74.8 MHz at ff_hot.
+
+.. image:: datasheet/wake_up.png
+
+The wake bench at tt and 20, 40 and 80 uS, extracted core: the output current over
+its final value against time from PD falling, with the 2 % band and READY, whose
+time (2.026 us) comes from the gm run at the same corner and ITUN because the wake
+bench does not record READY.
+
+THD against Gm from the real-number model (doc/datasheet/thd_gm.png) will be drawn
+from the model's sweep (``make thd-sweep``) once the model is built.
+
+.. image:: healm_core_layout.png
+
+The drawn signal core, generated by ``make layout-png`` (Signal core layout).

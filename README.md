@@ -2,6 +2,8 @@
 
 Healm is a power-gated, replica-tuned transconductor macro in SKY130 for continuous-time Gm-C filters. Two floating-gate (FG) source followers attenuate each input by a = 0.4 and drive two second-generation current conveyors that hold R = 20 kOhm between their X nodes. FG pfet mirrors in moderate inversion copy the conveyor currents to the outputs with gain K, so Gm = 2Ka/R = 40 uS x K. A replica pair stepped by VT = 250 mV sets K through VF2 until Gm = ITUN / VT, which gives 20, 40 or 80 uS for ITUN of 5, 10 or 20 uA without trimming. A 10 MHz sequencer sleeps the macro on PD and wakes it through floating-gate reset, loop release and READY.
 
+The datasheet (doc/datasheet.rst) gives the pins, the tuning law, the wake-up sequence, the operating conditions and every result with the run that made it.
+
 ```
  INP --C1--+-- M1 follower --X1---R/2--+--R/2---X2-- M1 follower --+--C1-- INN
            |        node D1            CT           node D2         |
@@ -59,6 +61,8 @@ On a fresh machine with the tools below, two commands do everything:
 
 Two more runs stay out of CI. `make -j3 blocks` runs the bias and tuning block benches (tests/blocks/) at the three corners and prints their figures. `make -j3 crossings` runs the gm, headroom and both block benches at the crossings of the specification's supply and temperature ranges, from benches/crossings.toml, and prints the table recorded in Crossings of the supply and temperature ranges (doc/).
 
+The datasheet's runs stay out of CI too. `make -j3 datasheet-runs` runs the gm, bw and wake benches that its plots and results table need, one run for each bench, corner and ITUN value, into build/datasheet/ (33 runs, 26 minutes with three at a time), and `make datasheet-plots` draws the plots in doc/datasheet/ from them.
+
 ## Tools
 
 | Tool | Use |
@@ -67,7 +71,7 @@ Two more runs stay out of CI. `make -j3 blocks` runs the bias and tuning block b
 | ngspice 45 | every bench, with the SKY130 models from $PDK_ROOT |
 | Yosys | synthesis of the sequencer onto sky130_fd_sc_hd |
 | Icarus Verilog | the sequencer's logic tests |
-| Python 3 with numpy and pytest | measurement scripts and their tests |
+| Python 3 with numpy, matplotlib and pytest | measurement scripts, datasheet plots and their tests |
 | tclsh | the sequencer's SPICE netlist writer |
 | Magic 8.3 | the core's layout, with the kit's device generators |
 | KLayout (Python module) | the layout picture in doc/ |
@@ -80,10 +84,10 @@ Two more runs stay out of CI. `make -j3 blocks` runs the bias and tuning block b
 | layout/ | the Magic script that draws the signal core |
 | rtl/ | the sequencer, healm_seq.sv |
 | benches/ | ngspice decks for every row (func, gm, bw, thd, wake, drift, ipd, iact, stab), the headroom and design-review decks (vf2_sweep, release, wake_sleep), a shared harness, and the configurations of the block benches and the crossings, which CI does not run |
-| scripts/ | Gm, bandwidth, THD, settling and drift measurements, synthesis and netlist scripts, the layout picture and a wiring-capacitance summary of extracted nets |
+| scripts/ | Gm, bandwidth, THD, settling and drift measurements, synthesis and netlist scripts, the layout picture, the datasheet plots and a wiring-capacitance summary of extracted nets |
 | tests/ | script tests, logic tests, block benches, planted faults |
 | signoff/ | the locked limits, the project's configuration and the pending list |
-| doc/ | circuit notes, core layout, design review table, headroom, crossings and CPU time |
+| doc/ | datasheet and its plots, circuit notes, core layout, design review table, headroom, crossings and CPU time |
 | notes/ | one note for each design failure met, with its cause and fix |
 
 ## Status
