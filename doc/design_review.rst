@@ -55,14 +55,13 @@ A case that no run covers yet is named as such and stands in signoff/pending.
        met (README). The release bench (benches/release.sp, ``make review-r3``):
        50 mV differential through release, then a 0.1 V common-mode step up and
        down around the full swing. Highest follower gate, lowest X and least
-       follower drain-to-gate (schematic): 1.298 V, 0.257 V, -0.016 V at tt;
-       1.344 V, 0.251 V, -0.287 V at ss_cold; 1.248 V, 0.267 V, +0.288 V at
-       ff_hot. X stays 0.05 V above the wide-swing sink's 0.2 V floor. At
-       ss_cold the gate passes the plan's 1.32 V estimate, but the condition
-       that figure stood for, M1 in saturation, holds: its drain sits 0.29 V
-       under its gate, and M1's threshold there is 0.73 V (kit model at ss and
-       -40 C with its source at 0.39 V, one operating-point run). The THD of
-       this case is not measured.
+       node D less follower gate (``make review-r3``, extracted core, rerun
+       with the follower cascode, the higher X level and the shorter TUNE
+       state): 1.400 V, 0.346 V, -0.255 V at tt; 1.438 V, 0.333 V, -0.527 V at
+       ss_cold; 1.350 V, 0.357 V, +0.038 V at ff_hot. X stays 0.13 V above the
+       wide-swing sink's 0.2 V floor. M1's drain is now the node under its
+       cascode M1C, not node D, and its own saturation margin under this swing
+       was not read in this run. The THD of this case is not measured.
    * - R4
      - T-gate plate switches at mid-rail barely conduct at ss, -40 C, 1.62 V:
        about 0.3 MOhm and a 0.9 MHz pole.
@@ -110,8 +109,10 @@ A case that no run covers yet is named as such and stands in signoff/pending.
      - FG resets open one clock before TUNE, and plate A closes onto TUNP half a
        clock after it leaves TUNN.
      - Logic order test (``make test-logic``) checks the clock counts and the
-       break-before-make order on RTL and gates: passes. The wake bench prints
-       replica_a.
+       break-before-make order on RTL and gates: passes. The sequencer's own
+       testbench around the model (row logic_bench, ``signoff run``) checks that
+       PLATE rises half a clock after TUNE and never on its edge, and catches the
+       planted fault plate_with_tune_edge. The wake bench prints replica_a.
    * - R9
      - With a transistor sequencer in every run, two minutes a run was optimistic.
      - Budget tight
@@ -123,8 +124,10 @@ A case that no run covers yet is named as such and stands in signoff/pending.
      - Minor
      - PD is the asynchronous reset and must be high at power-up; unknown states
        decode to SLEEP.
-     - Logic reset test in Icarus (``make test-logic``): passes, no unknown
-       output. The ipd bench powers up with PD high and holds it.
+     - Logic reset test in Icarus, now the row logic_reset (``signoff run``,
+       logic.unknown_outputs = 0), and the logic testbench's power-up check with
+       CLK and PD unknown before PD is driven high. The ipd bench powers up with
+       PD high and holds it.
 
 Second review
 -------------

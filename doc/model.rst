@@ -48,7 +48,8 @@ schematics:
      - Gm law, replica law (levels around the three targets), VF2 load, floating-gate coupling
    * - Core and bias at the three targets' dv
      - benches/model/shape.sp
-     - Output pole (20 mV step, scripts/bw.py), h2, h3, h5 (slow ramps over 1.0 V), drift
+     - Output pole (20 mV step, scripts/bw.py), h2, h3, h5 (one whole 1 MHz, 1.0 Vpp sine
+       cycle, fitted with a lag term), drift
    * - Tuning loop at 5, 10 and 20 uA, replica replaced by the fitted law
      - benches/model/tune_block.sp
      - tune_gain, tune_offset, dead time and time constant
@@ -93,10 +94,42 @@ against the whole circuit with the extracted core:
      - +0.10 %
 
 Each cell gives the model's Gm in uS and, in parentheses, the transistors'. The same runs give
-the model's output pole (123.5 MHz at tt, 154.1 MHz at ss_cold, 218.6 MHz at ff_hot) and its THD at
-40 uS and 1.0 Vpp (-72.6, -74.2 and -63.0 dBc), against the thd row's transistor figures of
--79.0 to -72.0 dBc in the README. The model's THD at ff_hot is 9 dB worse than the transistors',
-so the THD sweep, which the datasheet carries, is not a bound at that corner.
+the model's output pole and its THD at 40 uS and 1.0 Vpp:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Pole (model)
+     - Bandwidth at 80 uS (transistors, bw row)
+     - THD (model)
+     - THD (transistors, release common mode)
+     - THD (transistors, thd row)
+   * - tt
+     - 105.3 MHz
+     - 88.3 MHz
+     - -76.0 dBc
+     - not run
+     - -73.6 dBc
+   * - ss_cold
+     - 135.2 MHz
+     - 113.4 MHz
+     - -81.4 dBc
+     - not run
+     - -72.0 dBc
+   * - ff_hot
+     - 104.4 MHz
+     - 74.8 MHz
+     - -63.4 dBc
+     - -66.8 dBc
+     - -79.0 dBc
+
+The model's pole comes from the core and bias alone, so it sits 19 to 40 % above the whole
+circuit's bandwidth. Its THD is taken at the release common mode, like the thd_release_cm
+deck, while the thd row's deck steps the common mode up by 0.1 V first, which lowers THD by
+about 12 dB at ff_hot (notes on THD against common mode). The bandwidths and the thd row
+figures are from the CI run in the README; the release common-mode figure is from
+``signoff sim signoff/healm.toml thd_release_cm --corner ff_hot``.
 
 THD sweep
 ---------
