@@ -344,7 +344,7 @@ value is the one nearest its limit.
      - 0.081 V
      - ss_cold, 10 uA
      - extracted
-     - datasheet
+     - CI
    * - core_replica_match, replica against main pair at VF2 = VF1 (project row)
      - within 3 %
      - -1.82 %
@@ -352,25 +352,83 @@ value is the one nearest its limit.
      - extracted
      - core
 
-Every row is met, the stretch rows too. The CI run did not run release_gate_floor,
-whose row then lacked its ITUN values, so its figure comes from the wake bench at
-the three corners: 0.081 V at ss_cold, 0.423 V at tt and 0.971 V at ff_hot, the same
-at 5, 10 and 20 uA. Without mismatch Gm sits within 2.6 % of ITUN / VT at the three
+Every row is met, the stretch rows too. Without mismatch Gm sits within 2.6 % of ITUN / VT at the three
 corners, and at the crossings of the supply and temperature ranges (``make -j3
 crossings``, extracted core) every Gm row is met, with 20.71 uS at 20 uS (+3.6 %) at
 ss, 1.62 V, 125 C and R low the largest excess (Crossings of the supply and
 temperature ranges).
 
-Not yet in this table
-~~~~~~~~~~~~~~~~~~~~~
+Model, sequencer and flow
+~~~~~~~~~~~~~~~~~~~~~~~~~
 
-These rows stand in signoff/pending because their parts are still being built:
+.. list-table::
+   :header-rows: 1
+   :widths: 26 16 12 20 12 14
 
-* model_gm, the real-number model's Gm against the transistors (within 3 %).
-* logic_bench and logic_reset, the sequencer's self-checking bench around the model
-  and its Icarus reset test as a bench that signoff reads.
-* flow_violations, flow_setup_slack and flow_hold_slack, the sequencer through the
-  stock OpenROAD flow.
+   * - Row
+     - Limit
+     - Worst
+     - Where
+     - Source
+     - Run
+   * - model_gm, model against transistors at 20, 40 and 80 uS
+     - within 3 %
+     - +0.58 %
+     - ss_cold, 20 uS
+     - model against extracted
+     - CI
+   * - model_gm_20_band, _40_band, _80_band (project rows)
+     - the gm rows' bands
+     - 20.22, 40.35, 80.14 uS
+     - tt
+     - model
+     - CI
+   * - logic_bench, failed checks
+     - 0
+     - 0
+     - RTL and gate netlist
+     - RTL
+     - CI
+   * - logic_reset, unknown outputs after reset
+     - 0
+     - 0
+     - RTL
+     - RTL
+     - CI
+   * - flow_violations
+     - 0
+     - 0
+     - sky130hd, routed
+     - flow
+     - CI
+   * - flow_setup_slack (5 % derate)
+     - at least 0 ns
+     - 26.93 ns
+     - slow corner, PLATE output
+     - flow
+     - CI
+   * - flow_hold_slack (5 % derate)
+     - at least 0 ns
+     - 0.26 ns
+     - fast corner
+     - flow
+     - CI
+
+The model is fitted to block runs at each corner and compared with the whole circuit
+(Real-number model). The sequencer's testbench runs the RTL and the gate netlist around
+the model with the typical corner's parameters. The flow places and routes the
+project's own synthesised netlist of the sequencer at the slow (ss, 1.60 V, -40 C) and
+fast (ff, 1.95 V, 100 C) Liberty corners, the nearest that the kit provides.
+
+THD at the release common mode
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The thd row's deck steps the input common mode up by 0.1 V after READY. Without that
+step, at the common mode of release, THD at 40 uS, 1 MHz and 1.0 Vpp reads -66.8 dBc at
+ff_hot (``signoff sim signoff/healm.toml thd_release_cm --corner ff_hot``, extracted
+core), against -79.0 dBc with the step. A common mode above its release level lifts X and
+gives its sink more headroom. The figure still meets the specification's -45 dBc and the
+-55 dBc stretch goal. It was not run at tt or ss_cold.
 
 Plots
 -----
@@ -397,8 +455,12 @@ its final value against time from PD falling, with the 2 % band and READY, whose
 time (2.026 us) comes from the gm run at the same corner and ITUN because the wake
 bench does not record READY.
 
-THD against Gm from the real-number model (doc/datasheet/thd_gm.png) will be drawn
-from the model's sweep (``make thd-sweep``) once the model is built.
+.. image:: datasheet/thd_gm.png
+
+THD against Gm from the real-number model at tt, at the release common mode, for 0.2 to
+1.0 Vpp differential at 1 MHz (``make thd-sweep``, then ``make datasheet-plots``). The
+model's own THD at 40 uS and 1.0 Vpp is -76.0 dBc at tt, against -73.6 dBc from the thd
+row's transistor run, whose common mode is 0.1 V higher. Only the model carries this sweep.
 
 .. image:: healm_core_layout.png
 

@@ -19,7 +19,7 @@ The datasheet (doc/datasheet.rst) gives the pins, the tuning law, the wake-up se
 
 ## Results
 
-The figures come from `signoff run signoff/healm.toml` inside `.ci/run` on a fresh clone with an empty HOME (37.5 minutes on 8 cores for the whole of CI, over its 30-minute target). The signal core is simulated from its drawn layout's C-only extraction (layout/healm_core.tcl) in every bench; the bias, tuning and sequencer blocks are transistor schematics with junction areas and estimated wire loads. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, R and C high) and ff_hot (1.98 V, 125 C, R and C low). The mismatch rows take 10 fixed seeds at each of the three corners. In that run the wake bench did not run for the new row release_gate_floor (its row lacked the ITUN values, since mended); `signoff sim signoff/healm.toml wake --corner tt` gives 0.423 V there, and the schematic run at ss_cold 0.081 V.
+The figures come from `signoff run signoff/healm.toml` inside `.ci/run` on a fresh clone with an empty HOME, which ends in SIGNOFF PASS (56.0 minutes on 8 cores for the whole of CI, over its 30-minute target). The signal core is simulated from its drawn layout's C-only extraction (layout/healm_core.tcl) in every bench; the bias, tuning and sequencer blocks are transistor schematics with junction areas and estimated wire loads. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, R and C high) and ff_hot (1.98 V, 125 C, R and C low). The mismatch rows take 10 fixed seeds at each of the three corners.
 
 | Row | Limit | Least | Greatest | Worst at | Status |
 |---|---|---|---|---|---|
@@ -42,11 +42,20 @@ The figures come from `signoff run signoff/healm.toml` inside `.ci/run` on a fre
 | stability_bias, _tuning, _conveyor | at most 10 % | 0 | 0.040 | tt | met |
 | stability_vfol_buffer (project row) | at most 10 % | 0 | 0.003 | ff_hot | met |
 | stability_ve0_buffer (project row) | at most 10 % | 0.58 | 1.53 | ff_hot | met |
-| model_gm, logic_*, flow_* | | | | | not built yet (signoff/pending) |
+| release_gate_floor (project row) | at least 0 V | 0.081 | 0.971 | ss_cold, 10 uA | met |
+| model_gm: model against transistors | within 3 % | +0.10 | +0.58 | ss_cold | met |
+| model_gm_20/40/80_band (model, tt, project rows) | the gm rows' bands | 20.22, 40.35, 80.14 | | tt | met |
+| logic_bench: failed checks (RTL and gates) | 0 | 0 | 0 | | met |
+| logic_reset: unknown outputs after reset | 0 | 0 | 0 | | met |
+| flow_violations (sky130hd, routed) | 0 | 0 | 0 | | met |
+| flow_setup_slack (5 % derate) | at least 0 ns | 26.93 | 26.93 | slow corner | met |
+| flow_hold_slack (5 % derate) | at least 0 ns | 0.26 | 0.26 | fast corner | met |
+
+The planted faults are caught in the same run: plate_with_tune_edge (PLATE on TUNE's edge) by logic_bench with 29 failed checks, itun_copy_missing (one ITUN copy left out) by function_tt at 30.28 uS, and replica_copy_narrow (replica B's copy drawn at three quarters) by the model's own model_gm_40_band at 32.18 uS. The model figures are the model's Gm against the whole circuit with the extracted core at the same corner (doc/model.rst).
 
 `signoff run signoff/healm_core.toml` ends in SIGNOFF PASS: DRC and LVS clean, and its row core_replica_match (replica against main pair at VF2 = VF1, extracted core) reads -0.27 % at tt, +0.02 % at ss_cold and -1.82 % at ff_hot against 3 %. Without mismatch the main pair sits within 2.6 % of ITUN / VT at the three corners (worst 20.52 uS at 20 uS and ff_hot). The crossings of the supply and temperature ranges (`make -j3 crossings`, extracted core) meet every Gm row, with +3.6 % at 20 uS at ss, 1.62 V, 125 C and R low the largest excess.
 
-The wake-up figure at 5 uA reads 2.03 us at ss_cold and tt, which is when READY gates the clock: the output settles earlier but moves by more than 2 % of its small 5 uA-target signal at that edge. This was seen in the last run and not investigated.
+The wake-up figure reads 2.03 us in some cases (5 uA at every corner, 10 uA at tt and ff_hot), which is the READY edge: the output settles earlier, but the clock edges before and at READY kick it by a fixed 0.07 to 0.2 uA, more than 2 % of the wake bench's small signal at 20 and 40 uS. The clock is gated after READY, so nothing disturbs the output later (doc/datasheet.rst, Wake-up sequence).
 
 ## Commands
 
@@ -61,6 +70,8 @@ On a fresh machine with the tools below, two commands do everything:
 
 Two more runs stay out of CI. `make -j3 blocks` runs the bias and tuning block benches (tests/blocks/) at the three corners and prints their figures. `make -j3 crossings` runs the gm, headroom and both block benches at the crossings of the specification's supply and temperature ranges, from benches/crossings.toml, and prints the table recorded in Crossings of the supply and temperature ranges (doc/).
 
+The real-number model (model/healm_gm.sv, doc/model.rst) is fitted at each corner by the model bench inside `signoff run`. `make model-params` runs that bench at tt and copies its parameter file to model/healm_gm_tt.params, which the sequencer's testbench reads, and `make thd-sweep` runs the model over Gm from 20 to 80 uS and input from 0.2 to 1.0 Vpp into build/model/thd_sweep.csv. `make logic-bench` runs the sequencer's testbench around the model, on the RTL and on the gate netlist, and is part of `make test`. `make flow` takes the sequencer through the stock OpenROAD flow on sky130hd (flow/), as the flow bench does inside `signoff run`.
+
 The datasheet's runs stay out of CI too. `make -j3 datasheet-runs` runs the gm, bw and wake benches that its plots and results table need, one run for each bench, corner and ITUN value, into build/datasheet/ (33 runs, 26 minutes with three at a time), and `make datasheet-plots` draws the plots in doc/datasheet/ from them.
 
 ## Tools
@@ -70,7 +81,8 @@ The datasheet's runs stay out of CI too. `make -j3 datasheet-runs` runs the gm, 
 | `signoff` | the sign-off command. It runs the benches at each corner and mismatch sample and holds each figure to the specification's rows. Only its last line SIGNOFF PASS is signed off; SIGNOFF OPEN means everything failing is listed in signoff/pending |
 | ngspice 45 | every bench, with the SKY130 models from $PDK_ROOT |
 | Yosys | synthesis of the sequencer onto sky130_fd_sc_hd |
-| Icarus Verilog | the sequencer's logic tests |
+| Icarus Verilog | the sequencer's logic tests and testbench, and the real-number model |
+| OpenROAD flow scripts ($FLOW_HOME) with OpenROAD and KLayout | the sequencer's place and route on sky130hd |
 | Python 3 with numpy, matplotlib and pytest | measurement scripts, datasheet plots and their tests |
 | tclsh | the sequencer's SPICE netlist writer |
 | Magic 8.3 | the core's layout, with the kit's device generators |
@@ -83,13 +95,15 @@ The datasheet's runs stay out of CI too. `make -j3 datasheet-runs` runs the gm, 
 | circuits/ | one hand-written SPICE subcircuit a file: healm_conveyor, healm_core, healm_bias, healm_tune, healm_top |
 | layout/ | the Magic script that draws the signal core |
 | rtl/ | the sequencer, healm_seq.sv |
-| benches/ | ngspice decks for every row (func, gm, bw, thd, wake, drift, ipd, iact, stab), the headroom and design-review decks (vf2_sweep, release, wake_sleep), a shared harness, and the configurations of the block benches and the crossings, which CI does not run |
-| scripts/ | Gm, bandwidth, THD, settling and drift measurements, synthesis and netlist scripts, the layout picture, the datasheet plots and a wiring-capacitance summary of extracted nets |
+| model/ | the real-number model of the macro, its two testbenches and the typical corner's parameters |
+| flow/ | the sequencer's OpenROAD flow configuration and constraints |
+| benches/ | ngspice decks for every row (func, gm, bw, thd, wake, drift, ipd, iact, stab), the model's block decks (benches/model/), the headroom, design-review and release common-mode THD decks (vf2_sweep, release, wake_sleep, thd_release_cm), a shared harness, and the configurations of the block benches and the crossings, which CI does not run |
+| scripts/ | Gm, bandwidth, THD, settling and drift measurements, the model bench and its fits, the logic and flow bench drivers, synthesis and netlist scripts, the layout picture, the datasheet plots and a wiring-capacitance summary of extracted nets |
 | tests/ | script tests, logic tests, block benches, planted faults |
 | signoff/ | the locked limits, the project's configuration and the pending list |
-| doc/ | datasheet and its plots, circuit notes, core layout, design review table, headroom, crossings and CPU time |
+| doc/ | datasheet and its plots, circuit notes, the model, core layout, design review table, headroom, crossings and CPU time |
 | notes/ | one note for each design failure met, with its cause and fix |
 
 ## Status
 
-What is not met or not built yet is listed in signoff/pending, which CI prints. The real-number model and the sequencer's own bench and flow are not built, so their rows stand there.
+What is not met yet is listed in signoff/pending, which CI prints: the CI time against its 30-minute aim, the 2 % aim for the systematic Gm error at the hot crossings, the design review's 100-seed sigma (not rerun since the drawn core), and the CPU table, which predates the latest circuit and benches. Every row of the specification is met in CI.

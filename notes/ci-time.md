@@ -24,3 +24,9 @@ real-number model carrying the long records once it exists.
 
 Attempt 3 ran on a fresh clone with an empty HOME. The shorter benches took back most of
 the 50 extra mismatch runs, but CI is still over its target.
+
+With the model bench (three corners, each with its block runs and three whole-circuit
+reference runs), the sequencer's flow and testbench, and the model-moving fault, a fresh
+clone with an empty HOME took 56.0 minutes (3359 s wall, 409.8 CPU minutes) on 8 cores.
+signoff's spec group took 3098 s of it and its faults group 132 s. This is a measurement
+after new benches landed, not a fourth attempt at the time: nothing was changed to cut it.
