@@ -9,22 +9,9 @@ module tb_gm;
     real  gm_final, t_settled, t_ready;
     int   count_a, count_b;
 
-    healm_gm dut (
-        .VDD (1.8), .VSS (0.0), .INP (inp), .INN (inn), .OUTP (outp), .OUTN (outn),
-        .VREF (1.0), .TUNP (0.45), .TUNN (0.20), .ITUN (itun),
-        .PD (pd), .CLK (clk), .READY (ready)
-    );
+    localparam real STEP_NS = 0.1;
 
-    // Clock and PD as in the bench harness
-    initial begin
-        clk = 1'b0;
-        #25;
-        forever begin
-            #0.5 clk = 1'b1;
-            #50 clk = 1'b0;
-            #49.5;
-        end
-    end
+`include "tb_common.svh"
 
     initial begin
         if (!$value$plusargs("itun=%f", itun)) $fatal(1, "tb_gm: no +itun=AMPS given");

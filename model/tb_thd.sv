@@ -8,21 +8,9 @@ module tb_thd;
     string path;
     int   handle;
 
-    healm_gm #(.STEP_NS(0.25)) dut (
-        .VDD (1.8), .VSS (0.0), .INP (inp), .INN (inn), .OUTP (outp), .OUTN (outn),
-        .VREF (1.0), .TUNP (0.45), .TUNN (0.20), .ITUN (itun),
-        .PD (pd), .CLK (clk), .READY (ready)
-    );
+    localparam real STEP_NS = 0.25;
 
-    initial begin
-        clk = 1'b0;
-        #25;
-        forever begin
-            #0.5 clk = 1'b1;
-            #50 clk = 1'b0;
-            #49.5;
-        end
-    end
+`include "tb_common.svh"
 
     // Sine on each pin in antiphase from 2.9 us, as in the thd deck
     initial begin

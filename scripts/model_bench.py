@@ -161,37 +161,37 @@ def reference_run(env, itun, target):
 
 # Model in Icarus
 
-def model_runs(env, params_path):
+def compile_testbench(env, testbench):
     folder = os.path.join(env["SIGNOFF_DIR"], "model")
     os.makedirs(folder, exist_ok=True)
     sources = [os.path.join(ROOT, path) for path in
-               ("model/tb_gm.sv", "model/healm_gm.sv", "rtl/healm_seq.sv")]
-    compiled = subprocess.run(["iverilog", "-g2012", "-o", "tb_gm.vvp"] + sources, cwd=folder,
-                              capture_output=True, text=True)
+               (f"model/{testbench}.sv", "model/healm_gm.sv", "rtl/healm_seq.sv")]
+    command = ["iverilog", "-g2012", "-I", os.path.join(ROOT, "model"), "-o", f"{testbench}.vvp"]
+    compiled = subprocess.run(command + sources, cwd=folder, capture_output=True, text=True)
     if compiled.returncode != 0:
         raise BenchError(f"iverilog: {compiled.stderr.strip()}")
-    results = {}
-    for itun, target in TARGETS:
-        run = subprocess.run(["vvp", "-n", "tb_gm.vvp", f"+healm_params={params_path}", f"+itun={itun:g}"],
-                             cwd=folder, capture_output=True, text=True)
-        if run.returncode != 0 or "FATAL" in run.stdout or "fatal" in run.stderr.lower():
-            raise BenchError(f"model at {target} uS: {run.stdout.strip()} {run.stderr.strip()}")
-        results[target] = figures_of(run.stdout, f"model at {target} uS")
-    return results
+    return folder
+
+
+def run_testbench(folder, testbench, plusargs, where):
+    run = subprocess.run(["vvp", "-n", f"{testbench}.vvp"] + plusargs, cwd=folder,
+                         capture_output=True, text=True)
+    if run.returncode != 0 or "fatal" in (run.stdout + run.stderr).lower():
+        raise BenchError(f"{where}: {run.stdout.strip()} {run.stderr.strip()}")
+    return figures_of(run.stdout, where)
+
+
+def model_runs(env, params_path):
+    folder = compile_testbench(env, "tb_gm")
+    return {target: run_testbench(folder, "tb_gm", [f"+healm_params={params_path}", f"+itun={itun:g}"],
+                                  f"model at {target} uS")
+            for itun, target in TARGETS}
 
 
 def model_thd(env, params_path, itun, vpp):
-    folder = os.path.join(env["SIGNOFF_DIR"], "model")
-    sources = [os.path.join(ROOT, path) for path in
-               ("model/tb_thd.sv", "model/healm_gm.sv", "rtl/healm_seq.sv")]
-    compiled = subprocess.run(["iverilog", "-g2012", "-o", "tb_thd.vvp"] + sources, cwd=folder,
-                              capture_output=True, text=True)
-    if compiled.returncode != 0:
-        raise BenchError(f"iverilog: {compiled.stderr.strip()}")
-    run = subprocess.run(["vvp", "-n", "tb_thd.vvp", f"+healm_params={params_path}", f"+itun={itun:g}",
-                          f"+vpp={vpp:g}", "+out=thd.dat"], cwd=folder, capture_output=True, text=True)
-    if run.returncode != 0 or "gm_us" not in run.stdout:
-        raise BenchError(f"model THD run: {run.stdout.strip()} {run.stderr.strip()}")
+    folder = compile_testbench(env, "tb_thd")
+    run_testbench(folder, "tb_thd", [f"+healm_params={params_path}", f"+itun={itun:g}", f"+vpp={vpp:g}",
+                                     "+out=thd.dat"], "model THD run")
     return run_script([os.path.join(ROOT, "scripts/thd.py"), "thd.dat", "iout", "--start", "3.9u",
                        "--cycles", "4"], folder)["thd_dbc"]
 

@@ -22,7 +22,7 @@ def main():
 
     work = tempfile.mkdtemp(prefix="thd_sweep_", dir=os.path.dirname(os.path.abspath(args.csv)))
     sources = [os.path.join(ROOT, path) for path in ("model/tb_thd.sv", "model/healm_gm.sv", "rtl/healm_seq.sv")]
-    subprocess.run(["iverilog", "-g2012", "-o", "tb_thd.vvp"] + sources, cwd=work, check=True)
+    subprocess.run(["iverilog", "-g2012", "-I", os.path.join(ROOT, "model"), "-o", "tb_thd.vvp"] + sources, cwd=work, check=True)
 
     rows = []
     for gm_text in args.gm.split(","):
