@@ -7,87 +7,26 @@ import sys
 from collections import Counter
 from pathlib import Path
 
+import seq_netlist
+
 TOP = "healm_seq"
 CORNERS = ("slow", "fast")
-VERILOG_WORDS = {"module", "endmodule", "input", "output", "inout", "wire", "reg", "assign"}
 
 
 class FlowError(Exception):
     pass
 
 
-def spice_lines(path, seen=None):
-    """Logical lines of a SPICE file, continuations joined and .include files read in place."""
-    seen = set() if seen is None else seen
-    path = Path(path).resolve()
-    if path in seen:
-        return
-    seen.add(path)
-    if not path.is_file():
-        raise FlowError(f"{path} is missing")
-    line = None
-    for raw in path.read_text().splitlines():
-        text = raw.strip()
-        if text.startswith("+") and line is not None:
-            line += " " + text[1:]
-            continue
-        if line is not None:
-            yield from expand(line, path, seen)
-        line = text
-    if line is not None:
-        yield from expand(line, path, seen)
-
-
-def expand(line, path, seen):
-    fields = line.split()
-    if fields and fields[0].lower() in (".include", ".inc"):
-        name = line.split(None, 1)[1].strip().strip("'\"")
-        yield from spice_lines(path.parent / name, seen)
-    else:
-        yield line
-
-
 def spice_cells(path, top=TOP):
-    cells = Counter()
-    inside = found = False
-    for line in spice_lines(path):
-        fields = line.split()
-        if not fields or fields[0].startswith("*"):
-            continue
-        keyword = fields[0].lower()
-        if keyword == ".subckt" and len(fields) > 1 and fields[1].lower() == top:
-            inside = found = True
-        elif keyword == ".ends":
-            inside = False
-        elif inside and keyword.startswith("x"):
-            names = [field for field in fields[1:] if "=" not in field]
-            cells[names[-1].lower()] += 1
-    if not found:
+    subckts = seq_netlist.spice_subckts(path)
+    if top not in subckts:
         raise FlowError(f"no subcircuit {top} in {path}")
-    return cells
+    return Counter(cell for cell, _ in subckts[top]["instances"])
 
 
 def verilog_cells(path, top=TOP):
-    path = Path(path)
-    if not path.is_file():
-        raise FlowError(f"{path} is missing")
-    cells = Counter()
-    inside = found = False
-    for line in path.read_text().splitlines():
-        match = re.match(r"\s*(\w+)\s+(\\\S+|\w+)", line)
-        if not match:
-            continue
-        word, name = match.groups()
-        if word == "module":
-            inside = name == top
-            found = found or inside
-        elif word == "endmodule":
-            inside = False
-        elif inside and word not in VERILOG_WORDS:
-            cells[word.lower()] += 1
-    if not found:
-        raise FlowError(f"no module {top} in {path}")
-    return cells
+    _, instances = seq_netlist.verilog_module(path, top)
+    return Counter(cell for cell, _ in instances)
 
 
 def compare_cells(spice, verilog):
@@ -196,7 +135,7 @@ def main():
             print(f"violations = {violations}")
             print(f"setup_slack_ns = {setup:.4f}")
             print(f"hold_slack_ns = {hold:.4f}")
-    except FlowError as error:
+    except (FlowError, seq_netlist.NetlistError) as error:
         sys.exit(f"flow_figures: {error}")
 
 

@@ -7,6 +7,8 @@ import re
 import subprocess
 import sys
 
+import seq_netlist
+
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 RTL = "rtl/healm_seq.sv"
 MODEL = "model/healm_gm.sv"
@@ -93,47 +95,8 @@ def reset_unknowns(folder):
 # SPICE subcircuit reached through the netlist it hands us. Both must hold the same cells:
 # the count of every kit cell type, and for every pin tied to a macro port, the cell type,
 # pin and port. Internal net names differ between the two writers, so those are not compared.
-def spice_lines(path, seen):
-    path = os.path.abspath(path)
-    if path in seen:
-        return []
-    seen.add(path)
-    if not os.path.isfile(path):
-        raise BenchError(f"netlist {path} not found")
-    lines = []
-    with open(path) as deck:
-        for raw in deck:
-            line = raw.rstrip("\n")
-            if line.startswith("+") and lines:
-                lines[-1] += " " + line[1:]
-                continue
-            include = re.match(r"^\s*\.include\s+\"?([^\"\s]+)\"?", line, re.IGNORECASE)
-            if include:
-                target = include.group(1)
-                if not os.path.isabs(target):
-                    target = os.path.join(os.path.dirname(path), target)
-                lines += spice_lines(target, seen)
-            else:
-                lines.append(line)
-    return lines
-
-
 def spice_cells(path):
-    lines = spice_lines(path, set())
-    subckts = {}
-    current = None
-    for line in lines:
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            current = words[1]
-            subckts[current] = {"pins": words[2:], "instances": []}
-        elif keyword == ".ends":
-            current = None
-        elif current and keyword.startswith("x"):
-            subckts[current]["instances"].append((words[-1], words[1:-1]))
+    subckts = seq_netlist.spice_subckts(path)
     if TOP not in subckts:
         raise BenchError(f"no .subckt {TOP} reached from {path}")
     ports = set(subckts[TOP]["pins"])
@@ -153,23 +116,14 @@ def spice_cells(path):
 
 
 def verilog_cells(path):
-    if not os.path.isfile(path):
-        raise BenchError(f"gate-level netlist {path} not found; run make seq")
-    with open(path) as netlist:
-        text = netlist.read()
-    module = re.search(rf"^module {TOP}\((.*?)\);(.*?)^endmodule", text, re.MULTILINE | re.DOTALL)
-    if module is None:
-        raise BenchError(f"no module {TOP} in {path}")
-    ports = {port.strip() for port in module.group(1).split(",")}
+    ports, instances = seq_netlist.verilog_module(path, TOP)
     types = collections.Counter()
     port_pins = collections.Counter()
-    for cell_type, body in re.findall(r"^\s*(\w+)\s+\S+\s*\((.*?)\);", module.group(2), re.MULTILINE | re.DOTALL):
-        if cell_type in ("assign", "wire", "input", "output", "reg"):
-            continue
+    for cell_type, pins in instances:
         types[cell_type] += 1
-        for pin, net in re.findall(r"\.(\w+)\(([^()]*)\)", body):
-            if net.strip() in ports:
-                port_pins[(cell_type, pin, net.strip())] += 1
+        for pin, net in pins:
+            if net in ports:
+                port_pins[(cell_type, pin, net)] += 1
     return types, port_pins
 
 
@@ -214,7 +168,7 @@ def main():
         failures = logic_failures("rtl", bench + [project_path(RTL)], [], params, folder)
         failures += logic_failures("gates", bench + [gates] + cell_models(), GATE_FLAGS, params, folder)
         unknown = reset_unknowns(folder)
-    except BenchError as error:
+    except (BenchError, seq_netlist.NetlistError) as error:
         print(f"logic_bench: {error}", file=sys.stderr)
         return 1
 

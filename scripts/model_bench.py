@@ -4,7 +4,6 @@ import argparse
 import concurrent.futures
 import os
 import re
-import shutil
 import subprocess
 import sys
 
@@ -86,11 +85,9 @@ def tune_run(env, name, itun, law, cvf2):
     params = dict(law, itun=itun, cvf2=cvf2)
     folder = run_deck(env, name, ["benches/model/tune_block.sp"], params,
                       "Healm model block run: tuning loop")
-    time, (dv, offset, vf1, eb) = wf.load(os.path.join(folder, "tune.dat"),
-                                         ["dv", "e_offset", "v(vf1)", "v(eb)"])
+    time, (dv, vf1, eb) = wf.load(os.path.join(folder, "tune.dat"), ["dv", "v(vf1)", "v(eb)"])
     return {"time": time, "dv": dv,
             "dv_final": fit.window_mean(time, dv, 3.7e-6, 4.0e-6),
-            "e_offset": fit.window_mean(time, offset, 3.7e-6, 4.0e-6),
             "vf1": fit.window_mean(time, vf1, 3.7e-6, 4.0e-6),
             "eb": fit.window_mean(time, eb, 3.7e-6, 4.0e-6)}
 
@@ -161,8 +158,7 @@ def reference_run(env, itun, target):
 
 # Model in Icarus
 
-def compile_testbench(env, testbench):
-    folder = os.path.join(env["SIGNOFF_DIR"], "model")
+def compile_testbench(folder, testbench):
     os.makedirs(folder, exist_ok=True)
     sources = [os.path.join(ROOT, path) for path in
                (f"model/{testbench}.sv", "model/healm_gm.sv", "rtl/healm_seq.sv")]
@@ -170,7 +166,6 @@ def compile_testbench(env, testbench):
     compiled = subprocess.run(command + sources, cwd=folder, capture_output=True, text=True)
     if compiled.returncode != 0:
         raise BenchError(f"iverilog: {compiled.stderr.strip()}")
-    return folder
 
 
 def run_testbench(folder, testbench, plusargs, where):
@@ -181,19 +176,23 @@ def run_testbench(folder, testbench, plusargs, where):
     return figures_of(run.stdout, where)
 
 
-def model_runs(env, params_path):
-    folder = compile_testbench(env, "tb_gm")
+def model_runs(folder, params_path):
+    compile_testbench(folder, "tb_gm")
     return {target: run_testbench(folder, "tb_gm", [f"+healm_params={params_path}", f"+itun={itun:g}"],
                                   f"model at {target} uS")
             for itun, target in TARGETS}
 
 
-def model_thd(env, params_path, itun, vpp):
-    folder = compile_testbench(env, "tb_thd")
-    run_testbench(folder, "tb_thd", [f"+healm_params={params_path}", f"+itun={itun:g}", f"+vpp={vpp:g}",
-                                     "+out=thd.dat"], "model THD run")
-    return run_script([os.path.join(ROOT, "scripts/thd.py"), "thd.dat", "iout", "--start", "3.9u",
-                       "--cycles", "4"], folder)["thd_dbc"]
+def thd_point(folder, params_path, itun, vpp):
+    """Model Gm (uS) and THD (dBc) at one ITUN and amplitude; tb_thd must be compiled in folder."""
+    where = f"model THD run at {itun:g} A, {vpp:g} Vpp"
+    printed = run_testbench(folder, "tb_thd", [f"+healm_params={params_path}", f"+itun={itun:g}",
+                                               f"+vpp={vpp:g}", "+out=thd.dat"], where)
+    if "gm_us" not in printed:
+        raise BenchError(f"{where}: no gm_us printed")
+    thd = run_script([os.path.join(ROOT, "scripts/thd.py"), "thd.dat", "iout", "--start", "3.9u",
+                      "--cycles", "4"], folder)["thd_dbc"]
+    return printed["gm_us"], thd
 
 
 def main():
@@ -278,8 +277,10 @@ def main():
         for key, value in params.items():
             out.write(f"{key} {value:.9g}\n")
 
-    model = model_runs(env, params_path)
-    thd_40 = model_thd(env, params_path, 10e-6, 1.0)
+    model_folder = os.path.join(env["SIGNOFF_DIR"], "model")
+    model = model_runs(model_folder, params_path)
+    compile_testbench(model_folder, "tb_thd")
+    _, thd_40 = thd_point(model_folder, params_path, 10e-6, 1.0)
     pool.shutdown(wait=True)
 
     figures = []
