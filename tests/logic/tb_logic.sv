@@ -351,6 +351,22 @@ module tb_logic;
     endtask
 
     // PD rises at a phase after the given clock edge of a wake (edge 0 is the one PD fell after)
+    // The clock is held at level for 2 us in SLEEP and restarted on the matching edge, so
+    // CLK itself never glitches
+    task automatic stop_clock(input logic level, input string name);
+        if (level) @(posedge clock_free);
+        else @(negedge clock_free);
+        clock_hold = level;
+        clock_on = 1'b0;
+        #2000;
+        check({name, "/sleep_outputs"}, outputs() === SLEEP_OUTPUTS, $sformatf("outputs %b", outputs()));
+        if (level) @(posedge clock_free);
+        else @(negedge clock_free);
+        clock_on = 1'b1;
+        wait_clocks(2);
+        repeat_wake(name);
+    endtask
+
     task automatic abort(input string state, input int edge_index, input realtime phase);
         string name = $sformatf("pd_in_%s/clock_%0d+%0.0fns", state, edge_index, phase);
         step_at_release = 1;
@@ -440,25 +456,8 @@ module tb_logic;
         repeat_wake("wake_after_pd");
 
         // Clock stopped low, then high, in SLEEP
-        @(negedge clock_free);
-        clock_hold = 1'b0;
-        clock_on = 1'b0;
-        #2000;
-        check("clock_stopped_low/sleep_outputs", outputs() === SLEEP_OUTPUTS, $sformatf("outputs %b", outputs()));
-        @(negedge clock_free);
-        clock_on = 1'b1;
-        wait_clocks(2);
-        repeat_wake("clock_stopped_low");
-
-        @(posedge clock_free);
-        clock_hold = 1'b1;
-        clock_on = 1'b0;
-        #2000;
-        check("clock_stopped_high/sleep_outputs", outputs() === SLEEP_OUTPUTS, $sformatf("outputs %b", outputs()));
-        @(posedge clock_free);
-        clock_on = 1'b1;
-        wait_clocks(2);
-        repeat_wake("clock_stopped_high");
+        stop_clock(1'b0, "clock_stopped_low");
+        stop_clock(1'b1, "clock_stopped_high");
 
         check("plate_with_tune", overlaps == 0, $sformatf("%0d times PLATE was high with TUNE low", overlaps));
         check("complements", complement_errors == 0, $sformatf("%0d complement mismatches", complement_errors));
