@@ -144,4 +144,8 @@ Limits
 The laws are fitted between the levels that bracket 20 and 80 uS, so the model is not valid
 beyond that range. The loop's settling comes from the tuning block with a stand-in replica
 that has the core's VF2 load but not its node E capacitance, so the model's wake-up time is an
-estimate; READY is exact because it comes from the RTL. Mismatch is not modelled.
+estimate; READY is exact because it comes from the RTL. In the whole circuit at tt and 80 uS
+(the wake deck at ITUN = 20 uA with PD falling at 0.2 us, rerun with node E saved), E falls from
+1.0 V to 0.17 V at 1.0 us, just after TUNE, and is within 2 mV of VE0 from 1.8 us, so the OTA
+slews VF2 meanwhile. The stand-in has no such dip, and the model's wake-up reads 1.02 us
+against the transistors' 1.27 us there. Mismatch is not modelled.
