@@ -13,10 +13,10 @@ include $(sort $(wildcard mk/*.mk))
 test: test-scripts test-logic
 
 # Whole-circuit wake-up and Gm at the typical corner
-demo: seq
+demo: sim-inputs
 	$(SIGNOFF) sim $(CONFIG) func --corner tt
 
-signoff: seq
+signoff: sim-inputs
 	$(SIGNOFF) run $(CONFIG)
 
 clean:
@@ -28,7 +28,7 @@ BENCHES := func gm bw thd wake drift ipd iact stab
 cpu-times: $(BENCHES:%=cpu-%)
 	@cat $(BENCHES:%=build/cpu/%.txt)
 
-$(BENCHES:%=cpu-%): cpu-%: seq
+$(BENCHES:%=cpu-%): cpu-%: sim-inputs
 	mkdir -p build/cpu
 	/usr/bin/time -f "$* %U" -o build/cpu/$*.txt \
 		$(SIGNOFF) sim $(CONFIG) $* --corner tt --out build/cpu/$* > /dev/null
@@ -38,7 +38,7 @@ $(BENCHES:%=cpu-%): cpu-%: seq
 .PHONY: headroom $(CORNERS:%=headroom-%)
 headroom: $(CORNERS:%=headroom-%)
 
-$(CORNERS:%=headroom-%): headroom-%: seq
+$(CORNERS:%=headroom-%): headroom-%: sim-inputs
 	mkdir -p build/headroom
 	$(SIGNOFF) sim $(CONFIG) headroom --corner $* --schematic --out build/headroom/$* > build/headroom/$*.txt
 	head -1 build/headroom/$*.txt

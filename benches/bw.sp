@@ -1,5 +1,6 @@
 Healm Gm bandwidth from a small differential step after READY
 .include harness.sp
+.include dut_cosim.sp
 
 * 20 mV differential step with a 50 ps edge, well after READY
 VINP inp_src 0 pwl(0 {vdd/2} 3.0u {vdd/2} 3.00005u {vdd/2+0.01})

@@ -1,5 +1,6 @@
 Healm Gm drift over 20 us after READY
 .include harness.sp
+.include dut_cosim.sp
 
 * fixed 0.2 V differential from just after RELEASE
 VINP inp_src 0 pwl(0 {vdd/2} {tpd+0.8u} {vdd/2} {tpd+0.81u} {vdd/2+0.1})

@@ -1,4 +1,5 @@
 Healm Gm from two DC levels after READY
 .include harness.sp
+.include dut_cosim.sp
 .include levels.sp
 .end

@@ -5,6 +5,7 @@ Healm Gm error split into the attenuation of the main pair and of the replica
 * Run with --schematic, because it reads MI currents by their schematic names.
 .param tpd=0.2u
 .include harness.sp
+.include dut_cosim.sp
 
 VINP inp_src 0 pwl(0 {vdd/2} 2.3u {vdd/2} 2.31u {vdd/2+0.05} 2.7u {vdd/2+0.05} 2.71u {vdd/2-0.05})
 VINN inn_src 0 pwl(0 {vdd/2} 2.3u {vdd/2} 2.31u {vdd/2-0.05} 2.7u {vdd/2-0.05} 2.71u {vdd/2+0.05})

@@ -1,10 +1,13 @@
 * Bench harness shared by the full-circuit decks
-* Each deck includes this file, drives nodes inp_src and inn_src, and may move the steps below.
+* Each deck includes this file and then one of dut.sp (the sequencer as transistors) or
+* dut_cosim.sp (the sequencer co-simulated), drives nodes inp_src and inn_src, and may move
+* the steps below.
 .param tpd=0.5u
 .param tvref=1 vref_step=0
 .param titun=1 itun_step=0
-* the clock starts at tclk; a long SLEEP may hold it low, since the sequencer gates it there
-.param tclk=0
+* the clock starts at tclk; a long SLEEP may hold it low, since the sequencer gates it there,
+* and a long record may stop it after clk_pulses periods (0 runs it for ever)
+.param tclk=0 clk_pulses=0
 
 * supply and references
 VDD vdd 0 {vdd}
@@ -18,7 +21,7 @@ IITUN 0 itun pwl(0 {itun} {titun} {itun} {titun+1n} {itun*(1+itun_step)})
 RITUN itun 0 1G
 
 * 10 MHz clock and PD, real edges through 50 Ohm
-VCLK clk_src 0 pulse(0 {vdd} {tclk+25n} 1n 1n 49n 100n)
+VCLK clk_src 0 pulse(0 {vdd} {tclk+25n} 1n 1n 49n 100n {clk_pulses})
 RCLK clk_src clk 50
 VPD pd_src 0 pwl(0 {vdd} {tpd} {vdd} {tpd+1n} 0)
 RPD pd_src pd 50
@@ -34,6 +37,3 @@ COUTP outp 0 0.5p
 VOUTN outn_src 0 {vdd/2}
 ROUTN outn outn_src 50
 COUTN outn 0 0.5p
-
-.include ../circuits/healm_top.sp
-XDUT vdd 0 inp inn outp outn vref tunp tunn itun pd clk ready healm_top

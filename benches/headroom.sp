@@ -2,6 +2,7 @@ Healm headroom: every stack at READY, main pair at rest and replica stepped
 * Inner nets and MO's VDSAT are read by their schematic names: run with --schematic
 .param itun=20u
 .include harness.sp
+.include dut_cosim.sp
 
 VINP inp_src 0 {vdd/2}
 VINN inn_src 0 {vdd/2}

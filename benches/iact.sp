@@ -1,5 +1,7 @@
 Healm active supply current after READY
 .include harness.sp
+* The sequencer as transistors: its idle current with the clock running is part of the figure
+.include dut.sp
 
 VINP inp_src 0 {vdd/2}
 VINN inn_src 0 {vdd/2}

@@ -1,6 +1,8 @@
 Healm power-down supply current with the clock running
 .param itun=10u
 .include harness.sp
+* The sequencer as transistors: its leakage is part of the figure
+.include dut.sp
 
 VINP inp_src 0 {vdd/2}
 VINN inn_src 0 {vdd/2}

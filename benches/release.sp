@@ -10,6 +10,7 @@ Healm release with 50 mV differential, then common-mode moves and full swing
 * ITUN for the 40 uS target; --at itun=... overrides it
 .param itun=10u
 .include harness.sp
+.include dut_cosim.sp
 
 VCM cm 0 pwl(0 {vdd/2} 2.75u {vdd/2} 2.76u {vdd/2+0.1} 4.9u {vdd/2+0.1} 4.91u {vdd/2-0.1})
 VOFS ofs 0 pwl(0 0.025 2.75u 0.025 2.76u 0)

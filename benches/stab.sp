@@ -1,6 +1,7 @@
 Healm loop stability: conveyor, tuning and bias steps at 80 uS
 .param itun=20u
 .include harness.sp
+.include dut_cosim.sp
 .param titun=3.2u itun_step=0.1
 .param tvref=5.8u vref_step=0.05
 

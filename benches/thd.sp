@@ -1,5 +1,6 @@
 Healm THD at 1 MHz and 1.0 Vpp differential, after a 0.1 V common-mode step
 .include harness.sp
+.include dut_cosim.sp
 
 * common mode steps up 0.1 V after READY, then 0.25 V sine on each pin in antiphase
 VCM cm 0 pwl(0 {vdd/2} 2.75u {vdd/2} 2.76u {vdd/2+0.1})

@@ -1,6 +1,7 @@
 Healm THD at 1 MHz and 1.0 Vpp differential, at the common mode of release
 .param itun=10u
 .include harness.sp
+.include dut_cosim.sp
 
 VCM cm 0 {vdd/2}
 VINP inp_src cm sin(0 0.25 1meg 2.9u)

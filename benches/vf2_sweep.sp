@@ -9,6 +9,7 @@ Healm open-loop VF2 sweep: incremental and DC mirror ratios of the main and repl
 * Run with --schematic, because it reads device currents by their schematic names.
 .param itun=10u
 .include harness.sp
+.include dut_cosim.sp
 
 * nine VF2 levels, 0.5 us each, from 3.4 us; dv = -0.2 V to +0.2 V in 50 mV steps
 VDV dv 0 pwl(0 0 2.7u 0 2.701u -0.2 3.2u -0.2 3.201u -0.15 3.7u -0.15 3.701u -0.1

@@ -6,6 +6,7 @@ CROSS_BENCHES := gm headroom bias_block tune_block
 CROSS         := build/crossings
 CROSS_RUNS    := $(foreach bench,$(CROSS_BENCHES),$(CROSSINGS:%=$(CROSS)/$(bench)-%.rc))
 CROSS_INPUTS  := $(CROSS_CONFIG) $(BLOCK_INPUTS) build/healm_seq.sp $(wildcard benches/*.sp) \
+	build/healm_seq_cosim.sp build/healm_seq_cosim.vvp build/healm_top_cosim.sp build/layout/healm_core.gds \
 	scripts/gm.py
 
 .PHONY: crossings

@@ -10,6 +10,7 @@ DATASHEET_RUNS   := $(foreach corner,$(CORNERS),$(DATASHEET_GM:%=$(DATASHEET)/gm
 	$(CORNERS:%=$(DATASHEET)/bw-%-$(DATASHEET_BW).rc) \
 	$(foreach corner,$(CORNERS),$(DATASHEET_WAKE:%=$(DATASHEET)/wake-$(corner)-%.rc))
 DATASHEET_INPUTS := $(CONFIG) signoff/healm.limits.toml build/healm_seq.sp build/layout/healm_core.gds \
+	build/healm_seq_cosim.sp build/healm_seq_cosim.vvp build/healm_top_cosim.sp \
 	$(wildcard circuits/*.sp) $(wildcard benches/*.sp) scripts/gm.py scripts/bw.py scripts/settle.py
 THD_CSV          ?= build/model/thd_sweep.csv
 

@@ -7,7 +7,7 @@ MODEL_PARAMS := $(MODEL_SIM)/spec/model/$(MODEL_CORNER)/healm_gm.params
 .PHONY: model-params thd-sweep
 
 # The model bench at one corner: block runs, fit, model and whole-circuit reference
-$(MODEL_PARAMS): model/healm_gm.sv scripts/model_bench.py scripts/model_fit.py $(wildcard benches/model/*.sp) | seq
+$(MODEL_PARAMS): model/healm_gm.sv scripts/model_bench.py scripts/model_fit.py $(wildcard benches/model/*.sp) | sim-inputs
 	mkdir -p build/model
 	$(SIGNOFF) sim $(CONFIG) model --corner $(MODEL_CORNER) --out $(MODEL_SIM) | tee build/model/model_$(MODEL_CORNER).txt
 	test -s $@

@@ -149,7 +149,7 @@ def shape_run(env, vf1, eb, dvs):
 # Whole circuit at one target, the gm deck itself
 
 def reference_run(env, itun, target):
-    folder = run_deck(env, f"reference_{target}", ["benches/harness.sp", "benches/levels.sp"],
+    folder = run_deck(env, f"reference_{target}", ["benches/harness.sp", "benches/dut_cosim.sp", "benches/levels.sp"],
                       {"itun": itun}, "Healm model reference: whole circuit, Gm from two DC levels")
     gm = run_script([os.path.join(ROOT, "scripts/gm.py"), "levels.dat", "vin", "iout",
                      "--a", "2.46u,2.66u", "--b", "2.86u,3.06u"], folder)

@@ -1,0 +1,195 @@
+#!/usr/bin/env python3
+# The sequencer for co-simulation: its gate netlist in Icarus behind the kit cells that drive its pins
+
+import argparse
+import sys
+from pathlib import Path
+
+import seq_netlist
+
+TOP = "healm_seq"
+CELL_OUTPUTS = {"Q", "Q_N", "Y", "X", "GCLK", "HI", "LO"}
+CELL_CLOCKS = {"CLK", "CLK_N"}
+SUPPLY_PINS = {"VGND", "VNB", "VPB", "VPWR"}
+
+
+class CosimError(Exception):
+    pass
+
+
+def read_spice(path):
+    """The top subcircuit's pins and instance lines, and every kit cell's pins and body."""
+    top_pins, instances, cells = None, [], {}
+    current = None
+    for line in seq_netlist.spice_lines(path):
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        keyword = fields[0].lower()
+        if keyword == ".subckt":
+            current = fields[1]
+            if current == TOP:
+                top_pins = fields[2:]
+            else:
+                cells[current] = {"pins": fields[2:], "lines": [line]}
+        elif keyword == ".ends":
+            if current in cells:
+                cells[current]["lines"].append(".ends")
+            current = None
+        elif current == TOP and keyword.startswith("x"):
+            cell = fields[-1]
+            instances.append({"name": fields[0], "cell": cell, "nodes": fields[1:-1], "line": line})
+        elif current in cells:
+            cells[current]["lines"].append(line)
+    if top_pins is None:
+        raise CosimError(f"no subcircuit {TOP} in {path}")
+    for instance in instances:
+        if instance["cell"] not in cells:
+            raise CosimError(f"{instance['name']}: no definition of {instance['cell']} in {path}")
+        pins = cells[instance["cell"]]["pins"]
+        if len(pins) != len(instance["nodes"]):
+            raise CosimError(f"{instance['name']}: {len(instance['nodes'])} nodes for {len(pins)} pins")
+        instance["pins"] = dict(zip(pins, instance["nodes"]))
+    return top_pins, instances, cells
+
+
+def kept_cells(top_pins, instances):
+    """Cells that stay transistors: the driver of every output pin and the driver of their clocks."""
+    drivers = {}
+    for instance in instances:
+        for pin, net in instance["pins"].items():
+            if pin in CELL_OUTPUTS:
+                drivers[net] = instance
+    outputs = [pin for pin in top_pins if pin not in ("VDD", "VSS", "CLK", "PD")]
+    kept = []
+    for net in outputs:
+        if net not in drivers:
+            raise CosimError(f"output {net} has no driving cell")
+        if drivers[net] not in kept:
+            kept.append(drivers[net])
+    for instance in list(kept):
+        for pin, net in instance["pins"].items():
+            if pin in CELL_CLOCKS and net in drivers and drivers[net] not in kept:
+                kept.append(drivers[net])
+    return kept
+
+
+def bridged_nets(top_pins, kept):
+    """Inputs of the kept cells that the logic must supply, in a fixed order."""
+    driven = {net for instance in kept for pin, net in instance["pins"].items() if pin in CELL_OUTPUTS}
+    nets = []
+    for instance in kept:
+        for pin, net in instance["pins"].items():
+            if pin in SUPPLY_PINS or pin in CELL_OUTPUTS:
+                continue
+            if net in top_pins or net in driven or net in nets:
+                continue
+            nets.append(net)
+    return nets
+
+
+def verilog_nets(kept, nets, verilog_path, top_pins):
+    """The gate netlist's name of each bridged net, found through the matching kept cell."""
+    ports, instances = seq_netlist.verilog_module(verilog_path, TOP)
+    names = {}
+    for spice_instance in kept:
+        cell = spice_instance["cell"].lower()
+        matches = []
+        for verilog_cell, pins in instances:
+            if verilog_cell != cell:
+                continue
+            verilog_pins = dict(pins)
+            if all(verilog_pins.get(pin) == net for pin, net in spice_instance["pins"].items()
+                   if net in top_pins and pin not in SUPPLY_PINS):
+                matches.append(verilog_pins)
+        if len(matches) != 1:
+            raise CosimError(f"{spice_instance['name']} ({cell}): {len(matches)} matching cells in {verilog_path}")
+        for pin, net in spice_instance["pins"].items():
+            if net in nets:
+                if pin not in matches[0]:
+                    raise CosimError(f"{spice_instance['name']}: pin {pin} missing in {verilog_path}")
+                names.setdefault(net, matches[0][pin])
+    missing = [net for net in nets if net not in names]
+    if missing:
+        raise CosimError(f"no gate-level name for {', '.join(missing)}")
+    return [names[net] for net in nets]
+
+
+def hierarchical(name):
+    if name.startswith("\\"):
+        return f"sequencer.{name} "
+    return f"sequencer.{name}"
+
+
+def write_verilog(path, nets, names):
+    ports = [f"    output reg  to_{net}" for net in nets]
+    lines = [
+        "// Generated by scripts/seq_cosim.py from the sequencer's gate netlist; do not edit",
+        "`timescale 1ns / 1ps",
+        "",
+        f"module {TOP}_cosim (",
+        "    input  wire CLK,",
+        "    input  wire PD,",
+        ",\n".join(ports),
+        ");",
+        f"    {TOP} sequencer (.CLK(CLK), .PD(PD));",
+        "",
+        "    // d_cosim passes on changes of output regs only (a wire output never moved), and",
+        "    // scalar ports keep the order of the SPICE instance's output list",
+    ]
+    for net, name in zip(nets, names):
+        source = hierarchical(name)
+        lines.append(f"    always @({source}) to_{net} = {source};")
+    lines += ["endmodule", ""]
+    Path(path).write_text("\n".join(lines))
+
+
+def write_spice(path, top_pins, kept, cells, nets, vvp_path):
+    digital = [f"{net}_d" for net in nets]
+    lines = [
+        "* Generated by scripts/seq_cosim.py from the sequencer's netlists; do not edit",
+        "",
+        f".subckt {TOP}_cosim {' '.join(top_pins)}",
+        "",
+        "* logic in Icarus; a comparator at mid-supply on CLK and PD, since an X between two",
+        "* thresholds clocks the kit's flop models into X",
+        "Aclock_pd [CLK PD] [clk_d pd_d] seq_adc",
+        f"Alogic [clk_d pd_d] [{' '.join(digital)}] seq_logic",
+        f"Abridge [{' '.join(digital)}] [{' '.join(nets)}] seq_dac",
+        ".model seq_adc adc_bridge(in_low={vdd/2} in_high={vdd/2})",
+        ".model seq_dac dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=0.2n t_fall=0.2n)",
+        f'.model seq_logic d_cosim simulation="ivlng" sim_args=["{vvp_path}"]',
+        "",
+        "* cells that drive the pins, and their clock gate, as transistors",
+    ]
+    lines += [instance["line"] for instance in kept]
+    lines += [f".ends {TOP}_cosim", "", "* kit cells used above, copied from the transistor netlist", ""]
+    for cell in sorted({instance["cell"] for instance in kept}):
+        lines += cells[cell]["lines"] + [""]
+    Path(path).write_text("\n".join(lines))
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("spice", help="transistor netlist of the sequencer (healm_seq.sp)")
+    parser.add_argument("verilog", help="gate netlist of the sequencer (healm_seq.v)")
+    parser.add_argument("--spice-out", required=True)
+    parser.add_argument("--verilog-out", required=True)
+    parser.add_argument("--vvp", required=True, help="compiled logic that the SPICE netlist loads")
+    args = parser.parse_args()
+    try:
+        top_pins, instances, cells = read_spice(args.spice)
+        kept = kept_cells(top_pins, instances)
+        nets = bridged_nets(top_pins, kept)
+        names = verilog_nets(kept, nets, args.verilog, top_pins)
+    except (CosimError, seq_netlist.NetlistError) as error:
+        print(f"seq_cosim: {error}", file=sys.stderr)
+        return 1
+    write_verilog(args.verilog_out, nets, names)
+    write_spice(args.spice_out, top_pins, kept, cells, nets, Path(args.vvp).resolve())
+    print(f"seq_cosim: {len(kept)} of {len(instances)} cells as transistors, {len(nets)} bridged nets")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
