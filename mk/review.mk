@@ -14,11 +14,14 @@ $(CORNERS:%=review-r1-%): review-r1-%: sim-inputs
 	grep -h '^sweep:' $(REVIEW)/r1_$*/spec/vf2_sweep/$*/run.log
 	head -1 $(REVIEW)/r1_$*.txt
 
-# R2: 100 mismatch seeds at 40 uS and tt, sigma of Gm against the 1.3 % budget
+# R2: 100 mismatch seeds at 40 uS and ff_hot, where the locked rows' worst sample sits, sigma
+# of Gm against the 1.3 % budget
 # signoff sim exits non-zero here because the 20 and 80 uS rows read the 40 uS figure too;
 # spread.py then demands all 100 samples in values.csv, so a failed run still fails the target.
+REVIEW_JOBS ?= 4
 review-r2: sim-inputs
-	$(REVIEW_SIM) gm --corner tt --samples 100 --at itun=10u --out $(REVIEW)/r2 > $(REVIEW)/r2.txt || true
+	$(REVIEW_SIM) gm --corner ff_hot --samples 100 --at itun=10u -j $(REVIEW_JOBS) --out $(REVIEW)/r2 \
+		> $(REVIEW)/r2.txt || true
 	python3 scripts/spread.py $(REVIEW)/r2/spec/values.csv gm_40_mismatch --budget-pct 1.3 --least 100 \
 		> $(REVIEW)/r2_spread.txt
 	cat $(REVIEW)/r2_spread.txt
