@@ -3,8 +3,8 @@ Healm Gm drift over 20 us after READY
 .include dut_cosim.sp
 
 * CLK stops two periods after READY, as a host may stop it; the state machine's clock is gated
-* there already. At ff_hot and 10 uA the drift read 0.00142 % so and 0.00134 % with the clock
-* running, in 191 s of analysis against about 620 s.
+* there already. At ff_hot and 10 uA the stopped clock gave a drift of 0.00142 % in 191 s of
+* analysis, the running clock 0.00134 % in about 620 s.
 .param clk_pulses={ceil((tpd + 2.23u) / 100n)}
 
 * fixed 0.2 V differential from just after RELEASE
