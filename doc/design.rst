@@ -119,7 +119,16 @@ rtl/healm_seq.sv is a two-flop PD synchroniser and a thermometer-coded state
 register with a five-bit counter, clocked through the kit clock gate, which stops
 the clock in SLEEP and after READY. Its outputs come straight from flops or one
 inverter each. `make seq` synthesises it onto sky130_fd_sc_hd and writes the
-transistor netlist build/healm_seq.sp that every full-circuit bench simulates.
+transistor netlist build/healm_seq.sp.
+
+Most benches co-simulate the sequencer instead (`make cosim`, benches/dut_cosim.sp).
+scripts/seq_cosim.py takes the same gate netlist, keeps as transistors the kit cells
+that drive the pins and the clock gate that clocks them, and runs the rest in Icarus
+through ngspice's d_cosim. CLK and PD enter through comparators at VDD/2, and the
+inputs of the kept cells leave through bridges with 0.2 ns edges, so the switch
+gates still see the real cells' drive and edges. The wake and supply-current benches
+and the sequencer's own transistor tests keep the whole netlist (benches/dut.sp),
+and the cosim_match bench runs the func deck both ways at every corner.
 
 .. list-table:: Sequencer timing (10 MHz clock)
    :header-rows: 1
