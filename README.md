@@ -63,7 +63,7 @@ On a fresh machine with the tools below, two commands do everything:
 
 | Command | What it does |
 |---|---|
-| `make demo` | builds the sequencer netlist, wakes the whole circuit through the sequencer at tt and prints its Gm, READY time, VF2 and E |
+| `make demo` | builds the sequencer's netlists and the core's layout, wakes the whole circuit through the co-simulated sequencer at tt and prints its Gm, READY time, VF2 and E |
 | `make test` | the project's tests: measurement scripts (pytest) and sequencer logic (Icarus on RTL and gates, ngspice on the transistor netlist). `.ci/run` calls it as `make -j4 test` |
 
 `make layout` draws the signal core from layout/healm_core.tcl into build/layout/, and `signoff run signoff/healm_core.toml` checks its DRC, LVS and extraction and runs the core's own row (doc/layout.rst). `make signoff` runs `signoff run signoff/healm.toml`, every bench at every corner. `make cpu-times` records the CPU time of each bench at tt. The design-review runs too long for CI are make targets whose results doc/design_review.rst records: `make review-r1` (open-loop VF2 sweep), `make review-r2` (100 mismatch seeds, sigma of Gm), `make review-r3` (50 mV differential at release, every corner) and `make review-r5` (wake-up after 50 us of SLEEP, every corner).
@@ -81,7 +81,7 @@ The datasheet's runs stay out of CI too. `make -j3 datasheet-runs` runs the gm, 
 | `signoff` | the sign-off command. It runs the benches at each corner and mismatch sample and holds each figure to the specification's rows. Only its last line SIGNOFF PASS is signed off; SIGNOFF OPEN means everything failing is listed in signoff/pending |
 | ngspice 45 | every bench, with the SKY130 models from $PDK_ROOT |
 | Yosys | synthesis of the sequencer onto sky130_fd_sc_hd |
-| Icarus Verilog | the sequencer's logic tests and testbench, and the real-number model |
+| Icarus Verilog | the sequencer's logic tests and testbench, the real-number model, and the sequencer's logic inside ngspice through d_cosim |
 | OpenROAD flow scripts ($FLOW_HOME) with OpenROAD and KLayout | the sequencer's place and route on sky130hd |
 | Python 3 with numpy, matplotlib and pytest | measurement scripts, datasheet plots and their tests |
 | tclsh | the sequencer's SPICE netlist writer |
@@ -97,8 +97,8 @@ The datasheet's runs stay out of CI too. `make -j3 datasheet-runs` runs the gm, 
 | rtl/ | the sequencer, healm_seq.sv |
 | model/ | the real-number model of the macro, its two testbenches and the typical corner's parameters |
 | flow/ | the sequencer's OpenROAD flow configuration and constraints |
-| benches/ | ngspice decks for every row (func, gm, bw, thd, wake, drift, ipd, iact, stab), the model's block decks (benches/model/), the headroom, design-review and release common-mode THD decks (vf2_sweep, release, wake_sleep, thd_release_cm), a shared harness, and the configurations of the block benches and the crossings, which CI does not run |
-| scripts/ | Gm, bandwidth, THD, settling and drift measurements, the model bench and its fits, the logic and flow bench drivers, synthesis and netlist scripts, the layout picture, the datasheet plots and a wiring-capacitance summary of extracted nets |
+| benches/ | ngspice decks for every row (func, gm, bw, thd, wake, drift, ipd, iact, stab), the model's block decks (benches/model/), the headroom, design-review and release common-mode THD decks (vf2_sweep, release, wake_sleep, thd_release_cm), a shared harness with the macro's two forms (dut.sp with the transistor sequencer, dut_cosim.sp with the co-simulated one), and the configurations of the block benches and the crossings, which CI does not run |
+| scripts/ | Gm, bandwidth, THD, settling and drift measurements, the model bench and its fits, the logic, flow and cosim_match bench drivers, synthesis and netlist scripts (the co-simulated sequencer among them), the layout picture, the datasheet plots and a wiring-capacitance summary of extracted nets |
 | tests/ | script tests, logic tests, block benches, planted faults |
 | signoff/ | the locked limits, the project's configuration and the pending list |
 | doc/ | datasheet and its plots, circuit notes, the model, core layout, design review table, headroom, crossings and CPU time |
