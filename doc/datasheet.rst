@@ -62,6 +62,85 @@ Pins
      - high when Gm has settled
      -
 
+Pin small-signal figures
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The table gives the loading that a filter sees at the pins. The pins bench wakes the
+macro through the sequencer and measures in transient after READY, because the floating
+gates hold their charge only there. An AC analysis at the DC operating point would see
+gate levels set by leakage instead. The bench holds OUTP and OUTN with its own sources
+and puts a 20 mV peak tone at 1 MHz on one pin at a time while the other pins stay at their
+levels. A pin's capacitance is the quadrature part of its current over one whole cycle,
+divided by the tone's angular frequency. The output capacitance does not include the
+0.5 pF load.
+
+The output resistance Rout is read at zero input with the outputs held 0.2 V either side
+of VDD/2, first with OUTP high and then with OUTN high. It uses the same differential
+convention as Gm, with the currents flowing out of the pins::
+
+    I(OUTP) - I(OUTN) = Gm x (V(INP) - V(INN)) - (V(OUTP) - V(OUTN)) / Rout
+
+so Gm x Rout is the open-circuit differential voltage gain, and a load connected between
+OUTP and OUTN sees 2 Rout. The gain takes Gm from the same run, read from two input
+levels as in the gm bench. The common-mode output current is (I(OUTP) + I(OUTN)) / 2 at
+zero input with both outputs at VDD/2, and the load must take it.
+
+Each value below is the worst of tt, ss_cold and ff_hot, that is the largest capacitance
+and current and the lowest resistance and gain. It comes from ``signoff sim
+signoff/healm.toml pins --corner CORNER --at itun=ITUN`` with the corner of the last
+column and ITUN = 5, 10 or 20 uA for 20, 40 or 80 uS, extracted core. ``make -j2
+pins-runs`` runs all nine.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 15 15 15 21
+
+   * - Figure
+     - 20 uS
+     - 40 uS
+     - 80 uS
+     - Worst at
+   * - Input capacitance, INP / INN, at 1 MHz
+     - 288.0 / 288.2 fF
+     - 288.0 / 288.2 fF
+     - 288.0 / 288.2 fF
+     - ss_cold
+   * - Output capacitance, OUTP / OUTN, at 1 MHz
+     - 173.1 / 154.4 fF
+     - 179.9 / 164.7 fF
+     - 198.4 / 190.5 fF
+     - ss_cold
+   * - Differential output resistance Rout
+     - 11.5 MOhm
+     - 3.97 MOhm
+     - 0.313 MOhm
+     - ss_cold
+   * - Intrinsic gain Gm x Rout
+     - 232
+     - 160
+     - 24.7
+     - ss_cold
+   * - Common-mode output current, out of each pin
+     - 10.4 uA
+     - 21.6 uA
+     - 44.9 uA
+     - tt
+
+At tt and 40 uS the same bench reads 260.3 / 260.5 fF on the inputs, 175.1 / 159.6 fF
+on the outputs, Rout = 4.90 MOhm and a gain of 198. The input capacitance does not move
+with Gm, since ITUN only changes the mirrors. Most of the output capacitance is wiring in
+the drawn core. The schematic core reads 72.6 fF on each output at tt and 40 uS (the same
+run with ``--schematic``), while the extracted netlist holds 118.5 fF of wiring
+capacitance on OUTP and 97.3 fF on OUTN (scripts/net_caps.py). OUTP therefore reads 8 to
+19 fF more than OUTN. Rout falls much faster than the output currents rise. From 40 to
+80 uS it drops by a factor of 10 to 13, so at 80 uS the intrinsic gain is only 25 to 39
+over the corners.
+
+Gm hardly depends on the level at which the load holds the outputs. With both outputs
+0.3 V above or below VDD/2, Gm moves by at most 0.11 % at tt and ff_hot and by 0.19 % at
+ss_cold and 80 uS, where it reads 78.59 uS against 78.74 uS at VDD/2 (pins bench, same
+runs).
+
 Tuning law
 ----------
 

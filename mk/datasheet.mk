@@ -13,8 +13,15 @@ DATASHEET_INPUTS := $(CONFIG) signoff/healm.limits.toml build/healm_seq.sp build
 	$(wildcard circuits/*.sp) $(wildcard benches/*.sp) scripts/gm.py scripts/bw.py scripts/settle.py
 THD_CSV          ?= build/model/thd_sweep.csv
 
-.PHONY: datasheet-runs datasheet-plots
+.PHONY: datasheet-runs datasheet-plots pins-runs
 datasheet-runs: $(DATASHEET_RUNS)
+
+# The pins bench at the three corners and Gm targets, for the pins' small-signal table
+DATASHEET_PINS   := 5u 10u 20u
+PINS_RUNS        := $(foreach corner,$(CORNERS),$(DATASHEET_PINS:%=$(DATASHEET)/pins-$(corner)-%.rc))
+pins-runs: $(PINS_RUNS)
+	cat $(PINS_RUNS:%.rc=%.txt) | grep '^pins '
+$(PINS_RUNS): scripts/pins.py
 
 # One run a target, bench-corner-ITUN, so make -j3 keeps three simulations at most. signoff
 # sim exits non-zero whenever a row misses, and a gm run off the three targets (4 uA, say)

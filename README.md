@@ -72,7 +72,7 @@ Two more runs stay out of CI. `make -j3 blocks` runs the bias and tuning block b
 
 The real-number model (model/healm_gm.sv, doc/model.rst) is fitted at each corner by the model bench inside `signoff run`. `make model-params` runs that bench at tt and copies its parameter file to model/healm_gm_tt.params, which the sequencer's testbench reads, and `make thd-sweep` runs the model over Gm from 20 to 80 uS and input from 0.2 to 1.0 Vpp into build/model/thd_sweep.csv. `make logic-bench` runs the sequencer's testbench around the model, on the RTL and on the gate netlist, and is part of `make test`. `make flow` takes the sequencer through the stock OpenROAD flow on sky130hd (flow/), as the flow bench does inside `signoff run`.
 
-The datasheet's runs stay out of CI too. `make -j3 datasheet-runs` runs the gm, bw and wake benches that its plots and results table need, one run for each bench, corner and ITUN value, into build/datasheet/ (33 runs, 26 minutes with three at a time), and `make datasheet-plots` draws the plots in doc/datasheet/ from them.
+The datasheet's runs stay out of CI too. `make -j3 datasheet-runs` runs the gm, bw and wake benches that its plots and results table need, one run for each bench, corner and ITUN value, into build/datasheet/ (33 runs, 26 minutes with three at a time), and `make datasheet-plots` draws the plots in doc/datasheet/ from them. `make -j2 pins-runs` runs the pins bench at the three corners and the three Gm targets into the same folder for the datasheet's pin small-signal table (9 runs of about 9 minutes each).
 
 ## Tools
 
@@ -97,8 +97,8 @@ The datasheet's runs stay out of CI too. `make -j3 datasheet-runs` runs the gm, 
 | rtl/ | the sequencer, healm_seq.sv |
 | model/ | the real-number model of the macro, its two testbenches and the typical corner's parameters |
 | flow/ | the sequencer's OpenROAD flow configuration and constraints |
-| benches/ | ngspice decks for every row (func, gm, bw, thd, wake, drift, ipd, iact, stab), the model's block decks (benches/model/), the headroom, design-review and release common-mode THD decks (vf2_sweep, release, wake_sleep, thd_release_cm), a shared harness, and the configurations of the block benches and the crossings, which CI does not run |
-| scripts/ | Gm, bandwidth, THD, settling and drift measurements, the model bench and its fits, the logic and flow bench drivers, synthesis and netlist scripts, the layout picture, the datasheet plots and a wiring-capacitance summary of extracted nets |
+| benches/ | ngspice decks for every row (func, gm, bw, thd, wake, drift, ipd, iact, stab), the model's block decks (benches/model/), the headroom and pins decks, the design-review and release common-mode THD decks (vf2_sweep, release, wake_sleep, thd_release_cm), a shared harness, and the configurations of the block benches and the crossings, which CI does not run |
+| scripts/ | Gm, bandwidth, THD, settling, drift and pin admittance measurements, the model bench and its fits, the logic and flow bench drivers, synthesis and netlist scripts, the layout picture, the datasheet plots and a wiring-capacitance summary of extracted nets |
 | tests/ | script tests, logic tests, block benches, planted faults |
 | signoff/ | the locked limits, the project's configuration and the pending list |
 | doc/ | datasheet and its plots, circuit notes, the model, core layout, design review table, headroom, crossings and CPU time |
