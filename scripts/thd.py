@@ -9,9 +9,52 @@ import wavefile as wf
 POINTS_PER_CYCLE = 1024
 
 
+def record(text):
+    """A wrdata file, or LABEL=FILE for one of several runs."""
+    label, sign, path = text.partition("=")
+    if not sign:
+        return None, text
+    if not path:
+        raise ValueError(f"no file after the label: {text!r}")
+    return wf.figure_name(label), path
+
+
+def labelled_name(name, label):
+    stem, _, unit = name.rpartition("_")
+    return f"{stem}_{label}_{unit}" if stem else f"{name}_{label}"
+
+
+def thd_dbc(path, output, freq, start, cycles, harmonics):
+    time, (signal,) = wf.load(path, [output])
+    stop = start + cycles / freq
+    if start < time[0] or stop > time[-1]:
+        raise wf.WaveError(f"{path}: {cycles} cycles from {start:g} s need data to {stop:g} s, "
+                           f"record covers {time[0]:g} to {time[-1]:g} s")
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 8 * cycles:
+        raise wf.WaveError(f"{path}: only {np.count_nonzero(inside)} points over {cycles} cycles")
+
+    # Uniform grid over whole cycles, end point excluded
+    size = 1 << int(np.ceil(np.log2(POINTS_PER_CYCLE * cycles)))
+    grid = start + np.arange(size) * (stop - start) / size
+    spectrum = np.abs(np.fft.rfft(np.interp(grid, time, signal)))
+
+    # A wrong tone frequency or a dead output leaves another bin on top
+    fundamental = spectrum[cycles]
+    if not fundamental > 0 or fundamental < np.max(spectrum[1:]):
+        raise wf.WaveError(f"{path}: no dominant tone at {freq:g} Hz")
+    orders = [h for h in range(2, harmonics + 1) if h * cycles < len(spectrum) - 1]
+    distortion = np.sqrt(np.sum(spectrum[[h * cycles for h in orders]] ** 2))
+    if not distortion > 0:
+        raise wf.WaveError(f"{path}: harmonics are exactly zero, THD below the numerical floor")
+    return 20 * np.log10(distortion / fundamental)
+
+
 def main():
     parser = argparse.ArgumentParser(description="THD in dBc of a periodic signal, harmonics 2 to 9.")
-    parser.add_argument("file", help="wrdata file")
+    parser.add_argument("files", nargs="+", type=record, metavar="file",
+                        help="wrdata file, or LABEL=FILE for each of several runs, "
+                             "whose THD is printed per label and the worst under --name")
     parser.add_argument("output", help="signal column")
     parser.add_argument("--freq", type=wf.quantity, default=1e6, help="tone frequency (Hz, default 1e6)")
     parser.add_argument("--start", type=wf.quantity, required=True, help="analysis start time (s)")
@@ -20,31 +63,19 @@ def main():
     parser.add_argument("--name", default="thd_dbc", type=wf.figure_name, help="figure name (default thd_dbc)")
     args = parser.parse_args()
 
-    time, (signal,) = wf.load(args.file, [args.output])
     if args.freq <= 0 or args.cycles < 1 or args.harmonics < 2:
         raise wf.WaveError("need a positive frequency, at least one cycle and harmonics from 2")
-    stop = args.start + args.cycles / args.freq
-    if args.start < time[0] or stop > time[-1]:
-        raise wf.WaveError(f"{args.cycles} cycles from {args.start:g} s need data to {stop:g} s, "
-                           f"record covers {time[0]:g} to {time[-1]:g} s")
-    inside = (time >= args.start) & (time <= stop)
-    if np.count_nonzero(inside) < 8 * args.cycles:
-        raise wf.WaveError(f"only {np.count_nonzero(inside)} points over {args.cycles} cycles")
+    labels = [label for label, _ in args.files]
+    if len(args.files) > 1 and None in labels:
+        raise wf.WaveError("several files need a LABEL= each")
+    if len(set(labels)) < len(labels):
+        raise wf.WaveError(f"labels repeat: {' '.join(labels)}")
 
-    # Uniform grid over whole cycles, end point excluded
-    size = 1 << int(np.ceil(np.log2(POINTS_PER_CYCLE * args.cycles)))
-    grid = args.start + np.arange(size) * (stop - args.start) / size
-    spectrum = np.abs(np.fft.rfft(np.interp(grid, time, signal)))
-
-    # A wrong tone frequency or a dead output leaves another bin on top
-    fundamental = spectrum[args.cycles]
-    if not fundamental > 0 or fundamental < np.max(spectrum[1:]):
-        raise wf.WaveError(f"no dominant tone at {args.freq:g} Hz")
-    orders = [h for h in range(2, args.harmonics + 1) if h * args.cycles < len(spectrum) - 1]
-    distortion = np.sqrt(np.sum(spectrum[[h * args.cycles for h in orders]] ** 2))
-    if not distortion > 0:
-        raise wf.WaveError("harmonics are exactly zero, THD below the numerical floor")
-    wf.report([(args.name, 20 * np.log10(distortion / fundamental))])
+    values = [thd_dbc(path, args.output, args.freq, args.start, args.cycles, args.harmonics)
+              for _, path in args.files]
+    labelled = [(labelled_name(args.name, label), value)
+                for label, value in zip(labels, values) if label is not None]
+    wf.report([(args.name, max(values))] + labelled)
 
 
 if __name__ == "__main__":

@@ -22,6 +22,10 @@ def measure(run, *extra):
     return run("thd", "thd.dat", "i(vout)", "--start", "1u", "--cycles", 4, *extra)
 
 
+def measure_files(run, files, *extra):
+    return run("thd", *files, "i(vout)", "--start", "1u", "--cycles", 4, *extra)
+
+
 def test_known_distortion(run, tmp_path):
     total = 10 ** (-50 / 20)
     sine_file(tmp_path / "thd.dat", {2: 0.6 * total, 3: 0.8 * total})
@@ -54,4 +58,42 @@ def test_record_too_short_fails(run, tmp_path):
 def test_flat_signal_fails(run, tmp_path):
     sine_file(tmp_path / "thd.dat", {}, amplitude=0.0)
     result = measure(run)
+    assert result.returncode != 0 and not result.figures
+
+
+def test_worse_of_two_runs(run, tmp_path):
+    sine_file(tmp_path / "thd_up.dat", {2: 10 ** (-70 / 20)})
+    sine_file(tmp_path / "thd_down.dat", {3: 10 ** (-55 / 20)}, seed=6)
+    result = measure_files(run, ["up=thd_up.dat", "down=thd_down.dat"])
+    assert result.figure("thd_up_dbc") == pytest.approx(-70, abs=0.1)
+    assert result.figure("thd_down_dbc") == pytest.approx(-55, abs=0.1)
+    assert result.figure("thd_dbc") == result.figures["thd_down_dbc"]
+
+
+def test_labels_follow_the_figure_name(run, tmp_path):
+    sine_file(tmp_path / "a.dat", {2: 10 ** (-60 / 20)})
+    sine_file(tmp_path / "b.dat", {2: 10 ** (-62 / 20)})
+    result = measure_files(run, ["up=a.dat", "down=b.dat"], "--name", "hd_40_dbc")
+    assert set(result.figures) == {"hd_40_dbc", "hd_40_up_dbc", "hd_40_down_dbc"}
+    assert result.figure("hd_40_dbc") == pytest.approx(-60, abs=0.1)
+
+
+def test_one_bad_run_fails_both(run, tmp_path):
+    sine_file(tmp_path / "a.dat", {2: 0.01})
+    sine_file(tmp_path / "b.dat", {2: 0.01}, stop=4e-6)
+    result = measure_files(run, ["up=a.dat", "down=b.dat"])
+    assert result.returncode != 0 and not result.figures
+    assert "b.dat" in result.stderr
+
+
+def test_several_files_need_labels(run, tmp_path):
+    sine_file(tmp_path / "a.dat", {2: 0.01})
+    sine_file(tmp_path / "b.dat", {2: 0.01})
+    result = measure_files(run, ["a.dat", "down=b.dat"])
+    assert result.returncode != 0 and not result.figures
+
+
+def test_repeated_label_fails(run, tmp_path):
+    sine_file(tmp_path / "a.dat", {2: 0.01})
+    result = measure_files(run, ["up=a.dat", "up=a.dat"])
     assert result.returncode != 0 and not result.figures
