@@ -175,8 +175,9 @@ benches apply, and through which source impedance.
      - 27 C at tt, -40 C at ss_cold, 125 C at ff_hot
    * - Input common mode
      - any level from VSS to VDD at release, then within +-0.1 V of it
-     - VDD/2 through 1 kOhm at release in every bench, with a 0.1 V step after READY
-       in the thd bench. Other release levels are not simulated yet
+     - VDD/2 through 1 kOhm at release in every bench. The thd bench steps it 0.1 V
+       up after READY, and down in a second run. Other release levels are not
+       simulated yet
    * - Differential input
      - within +-50 mV of zero at release, then up to 1.0 Vpp
      - 0 V at release and a 1.0 Vpp sine at 1 MHz after READY in the thd bench,
@@ -208,6 +209,9 @@ which are marked. The runs that made the figures are:
 * core: ``signoff run signoff/healm_core.toml``, which ends in SIGNOFF PASS.
 * datasheet: ``make -j3 datasheet-runs``, one ``signoff sim`` run for each bench,
   corner and ITUN value, without mismatch samples.
+* thd: ``signoff sim signoff/healm.toml thd --corner CORNER --at itun=10u`` at the three
+  corners, with the bench stepping the common mode both ways (THD against the input
+  common mode).
 
 "Extracted" means that the signal core is simulated from its drawn layout's C-only
 extraction, with the bias, tuning and sequencer blocks as transistor schematics with
@@ -287,16 +291,16 @@ value is the one nearest its limit.
      - CI
    * - thd_40 (1 MHz, 1.0 Vpp)
      - at most -45 dBc
-     - -72.0 dBc
-     - ss_cold
+     - -55.3 dBc
+     - ff_hot, common mode down
      - extracted
-     - CI
+     - thd
    * - thd_40_stretch
      - at most -55 dBc
-     - -72.0 dBc
-     - ss_cold
+     - -55.3 dBc
+     - ff_hot, common mode down
      - extracted
-     - CI
+     - thd
    * - wake_up
      - at most 3 us
      - 2.03 us
@@ -420,15 +424,42 @@ the model with the typical corner's parameters. The flow places and routes the
 project's own synthesised netlist of the sequencer at the slow (ss, 1.60 V, -40 C) and
 fast (ff, 1.95 V, 100 C) Liberty corners, the nearest that the kit provides.
 
-THD at the release common mode
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+THD against the input common mode
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The thd row's deck steps the input common mode up by 0.1 V after READY. Without that
-step, at the common mode of release, THD at 40 uS, 1 MHz and 1.0 Vpp reads -66.8 dBc at
-ff_hot (``signoff sim signoff/healm.toml thd_release_cm --corner ff_hot``, extracted
-core), against -79.0 dBc with the step. A common mode above its release level lifts X and
-gives its sink more headroom. The figure still meets the specification's -45 dBc and the
--55 dBc stretch goal. It was not run at tt or ss_cold.
+The thd bench runs its 1 MHz, 1.0 Vpp sine at 40 uS twice, once with the input common
+mode stepped 0.1 V up after READY and once stepped 0.1 V down, and the thd rows read the
+worse of the two. The release level itself is run by the thd_release_cm deck
+(``signoff sim signoff/healm.toml thd_release_cm --corner ff_hot``). All figures are from
+the extracted core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Stepped up
+     - At release
+     - Stepped down
+   * - tt
+     - -73.6 dBc
+     - not run
+     - -70.5 dBc
+   * - ss_cold
+     - -72.0 dBc
+     - not run
+     - -74.6 dBc
+   * - ff_hot
+     - -79.0 dBc
+     - -66.8 dBc
+     - -55.3 dBc
+
+Each 0.1 V of common mode moves the lowest X by about 35 mV. Stepped down at ff_hot, the
+cascode of the X sink leaves saturation at the negative peaks of the sine, where X falls
+to 0.365 V against 0.325 V, the sum of the saturation voltages of the sink's two
+devices. Its current then follows X near those peaks, and the third harmonic that this
+adds sets THD with the common mode stepped down at ff_hot (notes on THD at ff_hot and
+the input common mode). That figure meets the specification's -45 dBc by 10.3 dB and the
+-55 dBc stretch goal by 0.3 dB. At tt and ss_cold both directions stay below -70 dBc.
 
 Plots
 -----
@@ -460,7 +491,7 @@ bench does not record READY.
 THD against Gm from the real-number model at tt, at the release common mode, for 0.2 to
 1.0 Vpp differential at 1 MHz (``make thd-sweep``, then ``make datasheet-plots``). The
 model's own THD at 40 uS and 1.0 Vpp is -76.0 dBc at tt, against -73.6 dBc from the thd
-row's transistor run, whose common mode is 0.1 V higher. Only the model carries this sweep.
+bench's transistor run with the common mode 0.1 V higher. Only the model carries this sweep.
 
 .. image:: healm_core_layout.png
 

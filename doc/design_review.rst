@@ -50,12 +50,13 @@ A case that no run covers yet is named as such and stands in signoff/pending.
      - Blocks thd_40 at ss_cold
      - No plate switches on the main inputs. Inputs are AC-coupled at release,
        X sits at 0.35 V on a wide-swing sink.
-     - Row thd_40 at every corner, with a 0.1 V common-mode step after READY
-       (thd bench, which also prints the lowest X and highest follower gate):
-       met (README). The release bench (benches/release.sp, ``make review-r3``):
-       50 mV differential through release, then a 0.1 V common-mode step up and
-       down around the full swing. Highest follower gate, lowest X and least
-       node D less follower gate (``make review-r3``, extracted core, rerun
+     - Row thd_40 at every corner, with the common mode stepped 0.1 V up after
+       READY and, in a second run, down (thd bench, which also prints the lowest
+       X and highest follower gate): met (README). The release bench
+       (benches/release.sp, ``make review-r3``): 50 mV differential through
+       release, then a 0.1 V common-mode step up and down around the full swing.
+       Highest follower gate, lowest X and least node D less follower gate
+       (``make review-r3``, extracted core, rerun
        with the follower cascode, the higher X level and the shorter TUNE
        state): 1.400 V, 0.346 V, -0.255 V at tt; 1.438 V, 0.333 V, -0.527 V at
        ss_cold; 1.350 V, 0.357 V, +0.038 V at ff_hot. X stays 0.13 V above the

@@ -104,32 +104,34 @@ the model's output pole and its THD at 40 uS and 1.0 Vpp:
      - Bandwidth at 80 uS (transistors, bw row)
      - THD (model)
      - THD (transistors, release common mode)
-     - THD (transistors, thd row)
+     - THD (transistors, common mode 0.1 V up, down)
    * - tt
      - 105.3 MHz
      - 88.3 MHz
      - -76.0 dBc
      - not run
-     - -73.6 dBc
+     - -73.6 dBc, -70.5 dBc
    * - ss_cold
      - 135.2 MHz
      - 113.4 MHz
      - -81.4 dBc
      - not run
-     - -72.0 dBc
+     - -72.0 dBc, -74.6 dBc
    * - ff_hot
      - 104.4 MHz
      - 74.8 MHz
      - -63.4 dBc
      - -66.8 dBc
-     - -79.0 dBc
+     - -79.0 dBc, -55.3 dBc
 
 The model's pole comes from the core and bias alone, so it sits 19 to 40 % above the whole
 circuit's bandwidth. Its THD is taken at the release common mode, like the thd_release_cm
-deck, while the thd row's deck steps the common mode up by 0.1 V first, which lowers THD by
-about 12 dB at ff_hot (notes on THD against common mode). The bandwidths and the thd row
-figures are from the CI run in the README; the release common-mode figure is from
-``signoff sim signoff/healm.toml thd_release_cm --corner ff_hot``.
+deck, while the thd bench steps the common mode 0.1 V up and, in a second run, down. At
+ff_hot the step up lowers THD by about 12 dB and the step down raises it by about 11 dB
+(notes on THD at ff_hot and the input common mode). The bandwidths are from the CI run in
+the README, the thd bench's figures from ``signoff sim signoff/healm.toml thd --corner
+CORNER --at itun=10u`` and the release common-mode figure from ``signoff sim
+signoff/healm.toml thd_release_cm --corner ff_hot``.
 
 THD sweep
 ---------

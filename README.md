@@ -33,8 +33,8 @@ The figures come from `signoff run signoff/healm.toml` inside `.ci/run` on a fre
 | gm_80_mismatch (10 seeds, 3 corners) | 72 to 88 uS | 77.42 | 83.63 | ff_hot, sample 8 | met |
 | bandwidth_80 (extracted core) | at least 25 MHz | 74.8 | 113.4 | ff_hot | met |
 | bandwidth_80_stretch | at least 50 MHz | 74.8 | 113.4 | ff_hot | met (stretch) |
-| thd_40 (extracted core) | at most -45 dBc | -79.0 | -72.0 | ss_cold | met |
-| thd_40_stretch | at most -55 dBc | -79.0 | -72.0 | ss_cold | met (stretch) |
+| thd_40 (extracted core) | at most -45 dBc | -72.0 | -55.3 | ff_hot, common mode down | met |
+| thd_40_stretch | at most -55 dBc | -72.0 | -55.3 | ff_hot, common mode down | met (stretch) |
 | wake_up | at most 3 us | 1.09 | 2.03 | ss_cold, 5 uA | met |
 | drift (ff_hot) | at most 5 % | 0.001 | 0.021 | ff_hot, 5 uA | met |
 | supply_power_down (ff_hot) | at most 20 uA | 1.07 | 1.07 | ff_hot | met |
@@ -50,6 +50,8 @@ The figures come from `signoff run signoff/healm.toml` inside `.ci/run` on a fre
 | flow_violations (sky130hd, routed) | 0 | 0 | 0 | | met |
 | flow_setup_slack (5 % derate) | at least 0 ns | 26.93 | 26.93 | slow corner | met |
 | flow_hold_slack (5 % derate) | at least 0 ns | 0.26 | 0.26 | fast corner | met |
+
+The thd rows come from the thd bench's own runs at the three corners (`signoff sim signoff/healm.toml thd --corner CORNER --at itun=10u`), made after the bench took the common mode down as well as up, and not from the CI run above. Stepped down at ff_hot, the X sink's cascode leaves saturation at the negative peaks of the sine (Healm datasheet, THD against the input common mode).
 
 The planted faults are caught in the same run: plate_with_tune_edge (PLATE on TUNE's edge) by logic_bench with 29 failed checks, itun_copy_missing (one ITUN copy left out) by function_tt at 30.28 uS, and replica_copy_narrow (replica B's copy drawn at three quarters) by the model's own model_gm_40_band at 32.18 uS. The model figures are the model's Gm against the whole circuit with the extracted core at the same corner (doc/model.rst).
 

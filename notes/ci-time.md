@@ -30,3 +30,9 @@ reference runs), the sequencer's flow and testbench, and the model-moving fault,
 clone with an empty HOME took 56.0 minutes (3359 s wall, 409.8 CPU minutes) on 8 cores.
 signoff's spec group took 3098 s of it and its faults group 132 s. This is a measurement
 after new benches landed, not a fourth attempt at the time: nothing was changed to cut it.
+
+The thd bench now runs its transient twice, with the common mode stepped up and then down
+(notes on THD at ff_hot and the input common mode). Its time step went from 2 ns to 4 ns,
+which gave the same THD within 0.02 dB at the three corners. With 4 ns steps the deck took
+587 to 677 s of user time at the three corners, against 929 to 981 s with 2 ns steps, on a
+shared machine.
