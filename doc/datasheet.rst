@@ -254,8 +254,8 @@ benches apply, and through which source impedance.
      - 27 C at tt, -40 C at ss_cold, 125 C at ff_hot
    * - Input common mode
      - any level from VSS to VDD at release, then within +-0.1 V of it
-     - VDD/2 through 1 kOhm at release in every bench. The thd bench steps it 0.1 V
-       up after READY, and down in a second run. Other release levels are not
+     - VDD/2 through 1 kOhm at release in every bench. The thd bench holds it 0.1 V
+       above release after READY, then 0.1 V below. Other release levels are not
        simulated yet
    * - Differential input
      - within +-50 mV of zero at release, then up to 1.0 Vpp
@@ -506,9 +506,9 @@ fast (ff, 1.95 V, 100 C) Liberty corners, the nearest that the kit provides.
 THD against the input common mode
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The thd bench runs its 1 MHz, 1.0 Vpp sine at 40 uS twice, once with the input common
-mode stepped 0.1 V up after READY and once stepped 0.1 V down, and the thd rows read the
-worse of the two. The release level itself is run by the thd_release_cm deck
+The thd bench reads its 1 MHz, 1.0 Vpp sine at 40 uS over four cycles with the input
+common mode 0.1 V above its level at release and over four more with it 0.1 V below, in
+one run, and the thd rows read the worse of the two. The release level itself is run by the thd_release_cm deck
 (``signoff sim signoff/healm.toml thd_release_cm --corner ff_hot``). All figures are from
 the extracted core.
 

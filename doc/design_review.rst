@@ -50,8 +50,8 @@ A case that no run covers yet is named as such and stands in signoff/pending.
      - Blocks thd_40 at ss_cold
      - No plate switches on the main inputs. Inputs are AC-coupled at release,
        X sits at 0.35 V on a wide-swing sink.
-     - Row thd_40 at every corner, with the common mode stepped 0.1 V up after
-       READY and, in a second run, down (thd bench, which also prints the lowest
+     - Row thd_40 at every corner, with the common mode 0.1 V above release after
+       READY and then 0.1 V below it (thd bench, which also prints the lowest
        X and highest follower gate): met (README). The release bench
        (benches/release.sp, ``make review-r3``): 50 mV differential through
        release, then a 0.1 V common-mode step up and down around the full swing.

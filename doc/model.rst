@@ -126,7 +126,7 @@ the model's output pole and its THD at 40 uS and 1.0 Vpp:
 
 The model's pole comes from the core and bias alone, so it sits 19 to 40 % above the whole
 circuit's bandwidth. Its THD is taken at the release common mode, like the thd_release_cm
-deck, while the thd bench steps the common mode 0.1 V up and, in a second run, down. At
+deck, while the thd bench reads it with the common mode 0.1 V above release and then below. At
 ff_hot the step up lowers THD by about 12 dB and the step down raises it by about 11 dB
 (notes on THD at ff_hot and the input common mode). The bandwidths are from the CI run in
 the README, the thd bench's figures from ``signoff sim signoff/healm.toml thd --corner

@@ -19,6 +19,14 @@ def record(text):
     return wf.figure_name(label), path
 
 
+def start_time(text):
+    """A start time, or LABEL=TIME for one of several records."""
+    label, sign, value = text.partition("=")
+    if not sign:
+        return None, wf.quantity(text)
+    return wf.figure_name(label), wf.quantity(value)
+
+
 def labelled_name(name, label):
     stem, _, unit = name.rpartition("_")
     return f"{stem}_{label}_{unit}" if stem else f"{name}_{label}"
@@ -57,7 +65,8 @@ def main():
                              "whose THD is printed per label and the worst under --name")
     parser.add_argument("output", help="signal column")
     parser.add_argument("--freq", type=wf.quantity, default=1e6, help="tone frequency (Hz, default 1e6)")
-    parser.add_argument("--start", type=wf.quantity, required=True, help="analysis start time (s)")
+    parser.add_argument("--start", type=start_time, action="append", required=True, metavar="[LABEL=]TIME",
+                        help="analysis start time (s), or LABEL=TIME for each labelled record")
     parser.add_argument("--cycles", type=int, default=4, help="whole cycles analysed (default 4)")
     parser.add_argument("--harmonics", type=int, default=9, help="highest harmonic counted (default 9)")
     parser.add_argument("--name", default="thd_dbc", type=wf.figure_name, help="figure name (default thd_dbc)")
@@ -71,8 +80,18 @@ def main():
     if len(set(labels)) < len(labels):
         raise wf.WaveError(f"labels repeat: {' '.join(labels)}")
 
-    values = [thd_dbc(path, args.output, args.freq, args.start, args.cycles, args.harmonics)
-              for _, path in args.files]
+    starts = dict(args.start)
+    if None in starts:
+        if len(args.start) > 1:
+            raise wf.WaveError("one start time for every record, or LABEL=TIME for each")
+        starts = {label: starts[None] for label in labels}
+    missing = [label for label in labels if label not in starts]
+    unused = [label for label in starts if label not in labels]
+    if missing or unused:
+        raise wf.WaveError(f"start times do not match the records: missing {missing}, unused {unused}")
+
+    values = [thd_dbc(path, args.output, args.freq, starts[label], args.cycles, args.harmonics)
+              for label, path in args.files]
     labelled = [(labelled_name(args.name, label), value)
                 for label, value in zip(labels, values) if label is not None]
     wf.report([(args.name, max(values))] + labelled)

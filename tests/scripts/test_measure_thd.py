@@ -97,3 +97,24 @@ def test_repeated_label_fails(run, tmp_path):
     sine_file(tmp_path / "a.dat", {2: 0.01})
     result = measure_files(run, ["up=a.dat", "up=a.dat"])
     assert result.returncode != 0 and not result.figures
+
+
+def test_two_windows_of_one_record(run, tmp_path):
+    sine_file(tmp_path / "first.dat", {2: 10 ** (-70 / 20)}, stop=11e-6)
+    sine_file(tmp_path / "second.dat", {3: 10 ** (-55 / 20)}, stop=11e-6)
+    first = np.loadtxt(tmp_path / "first.dat", skiprows=1)
+    second = np.loadtxt(tmp_path / "second.dat", skiprows=1)
+    joined = np.concatenate([first[first[:, 0] < 5.5e-6], second[second[:, 0] >= 5.5e-6]])
+    write_wave(tmp_path / "thd.dat", {"time": joined[:, 0], "i(vout)": joined[:, 1]})
+    result = run("thd", "up=thd.dat", "down=thd.dat", "i(vout)", "--start", "up=1u", "--start", "down=6u",
+                 "--cycles", 4)
+    assert result.figure("thd_up_dbc") == pytest.approx(-70, abs=0.1)
+    assert result.figure("thd_down_dbc") == pytest.approx(-55, abs=0.1)
+    assert result.figure("thd_dbc") == result.figures["thd_down_dbc"]
+
+
+def test_start_labels_must_match_the_records(run, tmp_path):
+    sine_file(tmp_path / "thd.dat", {2: 0.01}, stop=11e-6)
+    result = run("thd", "up=thd.dat", "down=thd.dat", "i(vout)", "--start", "up=1u", "--start", "middle=6u")
+    assert result.returncode != 0 and not result.figures
+    assert "missing ['down'], unused ['middle']" in result.stderr

@@ -31,8 +31,10 @@ clone with an empty HOME took 56.0 minutes (3359 s wall, 409.8 CPU minutes) on 8
 signoff's spec group took 3098 s of it and its faults group 132 s. This is a measurement
 after new benches landed, not a fourth attempt at the time: nothing was changed to cut it.
 
-The thd bench now runs its transient twice, with the common mode stepped up and then down
-(notes on THD at ff_hot and the input common mode). Its time step went from 2 ns to 4 ns,
-which gave the same THD within 0.02 dB at the three corners. With 4 ns steps the deck took
-587 to 677 s of user time at the three corners, against 929 to 981 s with 2 ns steps, on a
-shared machine.
+The thd bench now reads THD with the common mode 0.1 V above release and then 0.1 V below
+it (notes on THD at ff_hot and the input common mode), with 4 ns steps in place of 2 ns,
+which gave the same THD within 0.02 dB at the three corners. A first version ran the
+transient twice with a reset between; under the co-simulated sequencer the reset leaves
+d_cosim with no ports, so the deck now runs both directions in one 13.1 us transient. It
+read -55.36, -70.56 and -72.00 dBc at ff_hot, tt and ss_cold, within 0.04 dB of the two
+runs, in about 320 s of user time a corner with three runs side by side.

@@ -17,8 +17,8 @@ The datasheet gives both figures. The thd row keeps its step, which it needs for
 ## Common mode stepped down
 
 The datasheet (Operating conditions) allows the common mode to move 0.1 V either way after
-release, and the thd deck stepped it only up. It now runs the transient twice, stepped up
-and then down, and the row reads the worse (`signoff sim signoff/healm.toml thd --corner
+release, and the thd deck stepped it only up. It now reads four cycles 0.1 V above release
+and then four cycles 0.1 V below it in one transient, and the row reads the worse (`signoff sim signoff/healm.toml thd --corner
 CORNER --at itun=10u`, extracted core, 4 ns steps).
 
 | Corner | Up (dBc) | Down (dBc) | Lowest X, up and down (V) | X sink cascode VDS, down (V) |
