@@ -22,8 +22,9 @@ signoff: sim-inputs
 clean:
 	rm -rf build
 
-# CPU time of every bench at tt, one run each (figures for doc/cpu.rst); make -j runs them together
-BENCHES := func gm bw thd wake drift ipd iact stab
+# CPU time of every bench at tt without mismatch samples (figures for doc/cpu.rst); make -j
+# runs them together
+BENCHES := func gm bw thd wake drift ipd iact stab cosim_match model
 .PHONY: cpu-times $(BENCHES:%=cpu-%)
 cpu-times: $(BENCHES:%=cpu-%)
 	@cat $(BENCHES:%=build/cpu/%.txt)
@@ -31,7 +32,7 @@ cpu-times: $(BENCHES:%=cpu-%)
 $(BENCHES:%=cpu-%): cpu-%: sim-inputs
 	mkdir -p build/cpu
 	/usr/bin/time -f "$* %U" -o build/cpu/$*.txt \
-		$(SIGNOFF) sim $(CONFIG) $* --corner tt --out build/cpu/$* > /dev/null
+		$(SIGNOFF) sim $(CONFIG) $* --corner tt --samples 0 -j 1 --out build/cpu/$* > /dev/null
 
 # Headroom of every stack at READY at the three corners (figures for doc/headroom.rst), on the
 # schematic because the bench reads a device's VDSAT by its schematic name
