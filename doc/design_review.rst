@@ -237,3 +237,51 @@ first, then a fix or the reason for none, then the run that covers it.
        clock shorter (notes on the bias start-up overshoot).
      - ``make -j3 crossings`` (Crossings of the supply and temperature ranges).
 
+
+Findings from the review of the built macro
+-------------------------------------------
+
+These were found after every row of the specification was met, in a review of the whole
+macro as a user and a filter designer would take it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 25 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - M1
+     - The sequencer's 85 kit cells, simulated as transistors in every whole-circuit
+       run, took about 87 % of each run's time (func deck at tt, 123 s against 16 s
+       with ideal sources on its outputs), although its clock is gated after READY.
+       On a 2-core machine CI would have taken near 170 minutes.
+     - CI over its time limit on a small machine
+     - The analog benches co-simulate the sequencer: its gate netlist runs in Icarus
+       through d_cosim, and the cells that drive its pins and their clock gate stay
+       transistors (notes on the co-simulated sequencer). The wake and supply-current
+       benches keep the transistor netlist. The gm deck runs at reltol 1e-3 and the
+       drift deck stops CLK after READY.
+     - Project rows cosim_match_gm and cosim_match_ready at every corner (README).
+       CI's time and the CPU time of each bench are in doc/cpu.rst; the aims of 15
+       minutes and 6,000 s of simulation are not met and stand in signoff/pending.
+   * - M2
+     - The thd bench stepped the input common mode only up. Stepped 0.1 V down, which
+       the datasheet allows, THD at 40 uS and ff_hot read -55.3 dBc against -79.0 dBc
+       up, so the table's worst case (-72.0 dBc at ss_cold) did not hold.
+     - Stretch goal held by 0.3 dB
+     - The thd bench reads both directions in one run and the rows take the worse.
+       The cause is the X sink's cascode leaving saturation at the negative peaks of
+       X; no fix that costs nothing else was found.
+     - Rows thd_40 and thd_40_stretch at every corner (README); notes on THD at
+       ff_hot and the input common mode.
+   * - M3
+     - ``make demo``, the README's first command, stopped on a fresh clone because it
+       built the sequencer but not the core's layout that the configuration reads.
+     - Blocks a new user
+     - Every make target that runs signoff on signoff/healm.toml depends on
+       ``sim-inputs`` (sequencer netlists, co-simulated sequencer, core layout).
+     - ``make demo`` on a fresh clone with an empty HOME: builds everything and
+       prints Gm 40.3044 uS at tt.
