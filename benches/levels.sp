@@ -26,4 +26,11 @@ let ready_us = (t_ready - 0.2u) * 1e6
 print ready_us
 meas tran vf2 find v(xdut.vf2) at=3.05u
 meas tran e find v(xdut.e) at=3.05u
+
+* common-mode output current out of the pins, mean of the two Gm windows of opposite input
+let icm = (i(voutp) + i(voutn)) / 2
+meas tran icm_a avg icm from=2.46u to=2.66u
+meas tran icm_b avg icm from=2.86u to=3.06u
+let icm_ua = 1e6 * (icm_a + icm_b) / 2
+print icm_ua
 .endc
