@@ -27,35 +27,13 @@ XPAP PLA PLATE TUNP VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.
 XPBN PLB VDD TUNN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPBP PLB VSS TUNP VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* K IB reference: a unit FG mirror on VF1 and VF2, auto-zeroed like the conveyors
-XUI1 DU FGU VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XUI2 DU FGU VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XUI3 DU FGU VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XUI4 DU FGU VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XUI5 DU FGU VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XUI6 DU FGU VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XUI7 DU FGU VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XUI8 DU FGU VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XCDU DU FGU sky130_fd_pr__cap_mim_m3_1 w=17.32 l=17.32
-XCFU VF1 FGU sky130_fd_pr__cap_mim_m3_1 w=18.71 l=18.71
-XUO1 DK FGK VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XUO2 DK FGK VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XUO3 DK FGK VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XUO4 DK FGK VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XUO5 DK FGK VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XUO6 DK FGK VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XUO7 DK FGK VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XUO8 DK FGK VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XCDK DU FGK sky130_fd_pr__cap_mim_m3_1 w=17.32 l=17.32
-XCFK VF2 FGK sky130_fd_pr__cap_mim_m3_1 w=18.71 l=18.71
-XSU FGU RST DU VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSK FGK RST DU VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* output sink reference: a fifth conveyor with its input on VSS and its X open
+* Its MO carries what each main MO carries at zero input, release charge and wiring couplings
+* included, because it is the same cell. A unit FG mirror in its place left up to 5 uA per output
+* at 80 uS in the extracted core, since its floating gates had other couplings than MO's.
+XCQ VDD VSS VSS DK XQ VF1 VF2 PB NB NC PC VFOL RST RST_N healm_conveyor
 
-* DU sink, IB
-XUS SU NB VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XUC DU NC SU VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-
-* K IB into a cascoded diode, copied to both outputs through cascodes
+* sink current into a cascoded diode, copied to both outputs through cascodes
 XKD SK DK VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XKDC DK NC SK VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XKP SP DK VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58

@@ -41,8 +41,21 @@ Without it, X swings by iR R/2 in the main pair but only iR R/8 in the replica,
 and that swing reached MI's current through its drain conductance and its overlap
 capacitance. The two pairs then disagreed on K by 6 %.
 
-The output stage subtracts K IB with nfet sinks copied from a unit FG mirror
-(MIu, MOu) that sees the same VF1 and VF2. Its error only moves the output offset.
+Each output also carries MO's quiescent current, which an nfet sink takes away again.
+The sink's reference is a fifth conveyor, XCQ, placed from the same layout cell as the
+other four, with its input on VSS and its X open. It resets, releases and follows VF2 as
+a main conveyor does at zero input, so its MO carries what each main MO carries. Its
+output drives a cascoded nfet diode, DK, whose copies sink that current from OUTP and
+OUTN. With the gm bench on the extracted core, the common-mode output current at zero
+input reads -0.65 to +0.73 uA over the three targets and corners.
+
+The first plan subtracted K IB, copied from a unit FG mirror. That missed MO's quiescent
+current by about 20 uA per output at 40 uS, because MO's reset sink carries more than IB
+and MO's drain steps up by about 0.7 V at release, which takes 10 % to 18 % off its
+current. A unit mirror that copied MO's reset sink and cascode balanced the schematic,
+but in the layout its floating gates had other wiring couplings than MO's, and the reset
+edges alone moved the two gates about 2 mV apart (notes on the output common-mode
+current).
 
 Tuning
 ------
@@ -76,9 +89,10 @@ In SLEEP and RESET every floating gate is reset:
   is its source (its own p-well in deep n-well), because with body effect node D
   came within 0.29 V of VDD at ff_hot. Its bias sits on NB with its switch in the
   drain, and it is the only pull-down on the MI gate, so it is W = 4 um;
-* MO is diode-connected at a reset sink of IB with its cascode gate at VDD. The
-  sink's gate is NB itself and its switch is in its drain, so it carries its full
-  current from the start of RESET;
+* MO is diode-connected at a reset sink with its cascode gate at VDD. The sink's
+  gate is NB itself and its switch is in its drain, so it carries its full current
+  from the start of RESET. It is W = 80 um, L = 4 um, and on the gate voltage of the
+  L = 1 um NB device it carries about 1.7 IB at tt;
 * VF2 is held at VF1.
 
 In SLEEP, VF1 and VF2 sit at VSS and the supply of VF1's dummy diodes is switched

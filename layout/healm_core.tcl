@@ -19,7 +19,6 @@ array set size {
     reset_sink       {80   4    4}
     cascode_switch   {1    0.15 1}
     plate_switch     {2    0.15 1}
-    unit_fg_switch   {0.42 0.15 1}
     k_sink           {20   1    1}
     k_cascode        {20   0.5  1}
     input_cap        {14.14 14.14}
@@ -452,17 +451,18 @@ save healm_conveyor
 gds write healm_conveyor
 
 # ---------------------------------------------------------------------------
-# Core: conveyor quad, resistor array above it, K IB reference and plate switches below
+# Core: conveyor quad, resistor array above it, reference conveyor, output sinks and plate
+# switches below
 
 load healm_core
 select top cell
 erase *
 set pins {}
 
-# Stack from the bottom: reference nfets, reference pfets, reference capacitors, channel B
-# under the quad, the quad, channel T, the resistor array. Everything lies clear of the origin,
-# where the generators draw.
-set core_trunks {VSS XB VDD XN NB OUTP NC OUTN RST PLA PLB DU DK VF1 FGU VF2 FGK}
+# Stack from the bottom: the reference conveyor under the left column and the sink nfets under
+# the right one, channel B under the quad, the quad, channel T, the resistor array. Everything
+# lies clear of the origin, where the generators draw.
+set core_trunks {VSS XB VDD XN OUTP NC OUTN PLA PLB DK}
 set left 40.0
 set band_x0 [expr {$left + $conveyor_width + 2.5}]
 set core_band [band $core_trunks $band_x0]
@@ -470,32 +470,25 @@ set band_x1 [expr {$band_x0 + 0.9 * ([llength $core_trunks] - 1)}]
 set right [expr {$band_x1 + 2.5 + $conveyor_width}]
 set kx [expr {$band_x1 + 2.5}]
 
-channel k0 40 {FGU VSS FGK SU SK DU SP SN DK OUTP OUTN PLA PLB TUNN TUNP}
+channel k0 40 {VSS SK SP SN DK OUTP OUTN PLA PLB TUNN TUNP}
 set kn_base [expr {[channel_top k0] + 0.6}]
-channel k1 [expr {$kn_base + [row_height {k_sink k_cascode plate_switch unit_fg_switch}]}] {RST NB NC DK/gate TUNE_N PLATE VDD/gate VSS/gate \
-    VDD DU/p DK/p}
-set kp_base [expr {[channel_top k1] + 0.6}]
-channel k2 [expr {$kp_base + [row_height {mirror_unit}]}] {FGK - FGU VF1 DU/cap}
-set kcap1_base [expr {[channel_top k2] + 1.6}]
-set kcap2_base [expr {$kcap1_base + [cap_row_height {node_d_cap control_cap}]}]
-channel b [expr {$kcap2_base + [cap_row_height {node_d_cap control_cap}] + 1.6}] {DU/cap VF2/cap FGK/cap \
-    VDD VSS VF1 VF2 PB NB NC PC VFOL RST RST_N PLB EB XB INN OUTN XN}
+channel k1 [expr {$kn_base + [row_height {k_sink k_cascode plate_switch}]}] \
+    {NC DK/gate TUNE_N PLATE VDD/gate VSS/gate}
+set reference_y [expr {40.0 - $conveyor_bottom}]
+channel b [expr {max($reference_y + $conveyor_top, [channel_top k1]) + 0.5}] \
+    {DK VDD VSS VF1 VF2 PB NB NC PC VFOL RST RST_N PLB EB XB INN OUTN XN}
 set quad_bottom [expr {[channel_top b] + 0.5}]
 set middle [expr {$quad_bottom + 0.5 + $conveyor_top}]
 set quad_top [expr {$middle + 0.5 + $conveyor_top}]
 channel t [expr {$quad_top + 0.5}] {INP OUTP XP PLA E XA XB XN CT VSS}
 set r_base [expr {[channel_top t] + 0.6}]
 
-# reference nfets: FG switches next to the band, DU sink, K IB diode with its copies to the
-# outputs beside it, replica plate switches (B's copy mirrors A's loading)
+# sink nfets: the diode with its copies to the outputs beside it, replica plate switches
+# (B's copy mirrors A's loading)
 set below k0
 set above k1
-set x [mos XSU nfet unit_fg_switch {FGU RST DU} $kx $kn_base {viagl 100}]
+set x [mos XKPC nfet k_cascode {OUTP NC SP} $kx $kn_base {viagl 100}]
 ring_tap VSS
-set x [mos XSK nfet unit_fg_switch {FGK RST DU} $x $kn_base]
-set x [mos XUC nfet k_cascode {DU NC SU} $x $kn_base]
-set x [mos XUS nfet k_sink {SU NB VSS} $x $kn_base]
-set x [mos XKPC nfet k_cascode {OUTP NC SP} $x $kn_base]
 set x [mos XKP nfet k_sink {SP DK/gate VSS} $x $kn_base]
 set x [mos XKD nfet k_sink {SK DK/gate VSS} $x $kn_base]
 set x [mos XKN nfet k_sink {SN DK/gate VSS} $x $kn_base]
@@ -505,25 +498,6 @@ set x [mos XPAN nfet plate_switch {PLA TUNE_N TUNN} $x $kn_base]
 set x [mos XPAP nfet plate_switch {PLA PLATE TUNP} $x $kn_base]
 set x [mos XPBN nfet plate_switch {PLB VDD/gate TUNN} $x $kn_base]
 set x [mos XPBP nfet plate_switch {PLB VSS/gate TUNP} $x $kn_base]
-
-# unit FG mirror, input and output units interdigitated
-set below k1
-set above k2
-set x $kx
-foreach unit {I1 O1 O2 I2 I3 O3 O4 I4 I5 O5 O6 I6 I7 O7 O8 I8} {
-    set extra [expr {$x == $kx ? {viagl 100} : {}}]
-    if {[string index $unit 0] eq "I"} {
-        set x [mos XU$unit pfet mirror_unit {DU/p FGU VDD} $x $kp_base $extra]
-    } else {
-        set x [mos XU$unit pfet mirror_unit {DK/p FGK VDD} $x $kp_base $extra]
-    }
-    if {$unit eq "I1"} { ring_tap VDD }
-}
-
-set x [mim XCDU node_d_cap DU/cap FGU $kx $kcap1_base k2]
-mim XCFU control_cap VF1 FGU [expr {$x + 1.5}] $kcap1_base k2
-set x [mim XCDK node_d_cap DU/cap FGK/cap $kx $kcap2_base b]
-mim XCFK control_cap VF2/cap FGK/cap [expr {$x + 1.5}] $kcap2_base b
 
 # Resistor array: dummy, R1 to R4, RA, RB, R5 to R8, dummy, one ring. Main and replica
 # share the centre, and each unit's bottom end is its stub into channel T.
@@ -577,6 +551,18 @@ foreach {name orient x y own} $placements {
         set core_net [expr {$net in {IN OUT X} ? [lindex $own [lsearch {IN OUT X} $net]] : $net}]
         pin $core_net $chan [expr {$x + $mx * [dict get $conveyor_band $net]}] $edge metal3
     }
+}
+
+# Reference conveyor, upright under the left column: its port trunks end at its top edge below
+# channel B. Its input sits on VSS, its output drives the sink diode DK, and its X stays open.
+box values [grid $left] [grid $reference_y] [grid $left] [grid $reference_y]
+getcell healm_conveyor 0 child 0 0 parent [grid $left] [grid $reference_y]
+identify XCQ
+select clear
+set edge [expr {$reference_y + $conveyor_top - 0.3}]
+foreach net [concat {IN OUT} $shared] {
+    set core_net [expr {$net eq "IN" ? "VSS" : ($net eq "OUT" ? "DK" : $net)}]
+    pin $core_net b [expr {$left + [dict get $conveyor_band $net]}] $edge metal3
 }
 
 route $core_band
