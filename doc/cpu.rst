@@ -1,14 +1,15 @@
 CPU time of the benches
 =======================
 
-Each figure is the user CPU time of ``signoff sim signoff/healm.toml BENCH --corner tt``,
-taken with ``make -j9 cpu-times`` (GNU time, children included) on the 8-core
-development machine, with the benches running side by side and, in the last record,
-three long design-review runs beside them (up to 14 ngspice processes on 8 cores),
-which inflates user time against a machine running eight. Every run is one
-ngspice thread on the whole circuit, transistor sequencer included, with Gear
-integration at reltol 1e-4. ``signoff sim`` at tt runs every ITUN value that the
-bench's rows name and, for gm, the 30 mismatch samples as well.
+Each figure is the user CPU time of ``signoff sim signoff/healm.toml BENCH --corner tt
+--samples 0 -j 1``, taken with ``make -j5 cpu-times`` (GNU time, children included) on
+the 8-core development machine, with five benches side by side and two more
+simulations of other work beside them. Every run is one ngspice thread on the whole
+circuit with the core extracted and Gear integration at reltol 1e-4 (1e-3 in the gm
+deck). The sequencer is co-simulated (benches/dut_cosim.sp) except in the wake, ipd
+and iact benches and in the transistor half of cosim_match, which keep its transistor
+netlist. The model bench's figure holds its block runs, its fit, the model in Icarus
+and three whole-circuit reference runs, three at a time.
 
 .. list-table::
    :header-rows: 1
@@ -18,55 +19,74 @@ bench's rows name and, for gm, the 30 mismatch samples as well.
      - Simulated time
      - CPU time (s)
      - Per run (s)
+     - Sequencer
    * - func
      - 1
-     - 4.4 us
-     - 185
-     - 185
+     - 3.06 us
+     - 100
+     - 100
+     - co-simulated
    * - gm
-     - 33 (3 targets, 30 samples)
-     - 4.4 us
-     - 6123
-     - 186
+     - 3 (3 targets)
+     - 3.06 us
+     - 140
+     - 47
+     - co-simulated
    * - bw
      - 1
-     - 3.8 us
-     - 192
-     - 192
+     - 3.1 us
+     - 121
+     - 121
+     - co-simulated
    * - thd
-     - 1
-     - 8.6 us
-     - 319
-     - 319
+     - 1 (both common-mode directions)
+     - 13.1 us
+     - 317
+     - 317
+     - co-simulated
    * - wake
      - 3
-     - 5.5 us
-     - 654
-     - 218
+     - 3.8 us
+     - 860
+     - 287
+     - transistors
    * - drift
      - 3
-     - 23.9 us
-     - 1827
-     - 609
+     - 23.2 us, CLK stopped after READY
+     - 326
+     - 109
+     - co-simulated
    * - ipd
      - 1
      - 3 us
-     - 107
-     - 107
+     - 240
+     - 240
+     - transistors
    * - iact
      - 1
-     - 4 us
-     - 176
-     - 176
+     - 3.3 us
+     - 333
+     - 333
+     - transistors
    * - stab
      - 1
-     - 7.5 us
-     - 319
-     - 319
+     - 6.8 us
+     - 271
+     - 271
+     - co-simulated
+   * - cosim_match
+     - 1 (func deck twice)
+     - 3.06 us
+     - 389
+     - 389
+     - both
+   * - model
+     - 1
+     - block runs and 3 x 3.06 us
+     - 362
+     - 362
+     - co-simulated
 
-The whole ``signoff run`` in CI (every row at the corners it names, 75 whole-circuit
-runs, then the planted fault's run) took 1806 s for its spec check and 140 s for the
-fault on 8 cores, and the whole of ``.ci/run`` on a fresh clone 34.5 minutes, over its
-30-minute target (signoff/pending, notes on CI time). The 49 gm runs (three targets at
-three corners, 30 mismatch samples at tt and 10 at ss_cold) are most of it; the three
-drift runs at ff_hot are the longest single runs.
+The co-simulated func deck costs about 40 % of the transistor one (notes on the
+co-simulated sequencer): the clock's edges still switch the clock gate and the BIAS_EN
+flop, which stay transistors, and cost about 40 time points of the whole circuit each.

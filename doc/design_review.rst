@@ -285,3 +285,24 @@ macro as a user and a filter designer would take it.
        ``sim-inputs`` (sequencer netlists, co-simulated sequencer, core layout).
      - ``make demo`` on a fresh clone with an empty HOME: builds everything and
        prints Gm 40.3044 uS at tt.
+   * - M4
+     - Each output carried about 20 uA of DC current at zero input at 40 uS (21.6 uA at
+       tt), 2.2 times ITUN at every target and the same sign on both outputs, which a
+       filter's common-mode feedback would have to absorb for each macro on a node.
+       MO's reset sink (L = 4 um) carries 1.55 to 1.8 times IB, and its drain step at
+       release takes 10 % to 18 % off that, while the output sinks copied IB.
+     - Common-mode load on the filter
+     - The output sinks copy a fifth conveyor whose mirror output is reset and
+       released exactly as MO is, drawn from the same layout cell (notes on the
+       output common-mode current, three attempts).
+     - Project row output_cm_current (gm bench, icm_ua, +-2 uA at 20, 40 and 80 uS at
+       every corner): -0.65 to +0.73 uA after the fix on the extracted core (README).
+   * - M5
+     - The datasheet gave no small-signal figures for the pins, which a filter
+       designer needs for the integrating capacitors and the filter's Q.
+     - Missing information
+     - The pins bench reads the input and output capacitances, the differential
+       output resistance and Gm against the outputs' level after one wake-up.
+     - ``make -j2 pins-runs`` at the three corners and targets, recorded in the
+       datasheet's pin small-signal table. The intrinsic gain falls to about 25 at
+       80 uS, where the output resistance drops about tenfold; its cause is not found.
