@@ -4,12 +4,14 @@ CPU time of the benches
 Each figure is the user CPU time of ``signoff sim signoff/healm.toml BENCH --corner tt
 --samples 0 -j 1``, taken with ``make -j5 cpu-times`` (GNU time, children included) on
 the 8-core development machine, with five benches side by side and two more
-simulations of other work beside them. Every run is one ngspice thread on the whole
-circuit with the core extracted and Gear integration at reltol 1e-4 (1e-3 in the gm
-deck). The sequencer is co-simulated (benches/dut_cosim.sp) except in the wake, ipd
-and iact benches and in the transistor half of cosim_match, which keep its transistor
-netlist. The model bench's figure holds its block runs, its fit, the model in Icarus
-and three whole-circuit reference runs, three at a time.
+simulations of other work beside them, before the fifth conveyor of the output stage
+joined the core (notes on the output common-mode current). Every run is one ngspice
+thread on the whole circuit with the core extracted and Gear integration at reltol 1e-4.
+The gm deck ran at reltol 1e-3 then; it is now the func deck itself, so its row gives the
+func deck's time. The sequencer is co-simulated (benches/dut_cosim.sp) except in the
+wake, ipd and iact benches and in the transistor half of cosim_match, which keep its
+transistor netlist. The model bench's figure holds its block runs, its fit, the model in
+Icarus and three whole-circuit reference runs, three at a time.
 
 .. list-table::
    :header-rows: 1
@@ -29,8 +31,8 @@ and three whole-circuit reference runs, three at a time.
    * - gm
      - 3 (3 targets)
      - 3.06 us
-     - 140
-     - 47
+     - about 300
+     - 100 (func deck)
      - co-simulated
    * - bw
      - 1

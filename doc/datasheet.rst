@@ -293,8 +293,13 @@ which are marked. The runs that made the figures are:
   common mode).
 
 "Extracted" means that the signal core is simulated from its drawn layout's C-only
-extraction, with the bias, tuning and sequencer blocks as transistor schematics with
-junction areas and estimated wire loads. Corners are tt (1.8 V, 27 C), ss_cold
+extraction, with the bias and tuning blocks as transistor schematics with junction areas
+and estimated wire loads. signoff labels every analog row "met on the schematic",
+because healm_bias and healm_tune are not drawn yet; the core's share of each figure does
+come from its extraction. The sequencer is co-simulated in the func, gm, bw, thd, drift,
+stab and pins benches and the model's reference runs (its logic in Icarus, the cells that
+drive its pins as transistors) and is wholly transistors in the wake, ipd and iact
+benches; rows cosim_match_gm and cosim_match_ready hold the two to each other. Corners are tt (1.8 V, 27 C), ss_cold
 (1.62 V, -40 C, R and C high) and ff_hot (1.98 V, 125 C, R and C low). The worst
 value is the one nearest its limit.
 

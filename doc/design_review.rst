@@ -262,8 +262,7 @@ macro as a user and a filter designer would take it.
      - The analog benches co-simulate the sequencer: its gate netlist runs in Icarus
        through d_cosim, and the cells that drive its pins and their clock gate stay
        transistors (notes on the co-simulated sequencer). The wake and supply-current
-       benches keep the transistor netlist. The gm deck runs at reltol 1e-3 and the
-       drift deck stops CLK after READY.
+       benches keep the transistor netlist, and the drift deck stops CLK after READY.
      - Project rows cosim_match_gm and cosim_match_ready at every corner (README).
        CI's time and the CPU time of each bench are in doc/cpu.rst; the aims of 15
        minutes and 6,000 s of simulation are not met and stand in signoff/pending.

@@ -33,14 +33,18 @@ def log_cubic_value(coefficients, x):
 
 
 def rough_crossing(x, y, target):
-    """x where a falling, positive y meets target, by log-linear interpolation between levels."""
+    """x where a positive y falls through target, by log-linear interpolation between the two
+    levels around it. A stack that leaves saturation at the end of a sweep may bend the
+    levels there, so only the pair around the target has to fall."""
     x = np.asarray(x, dtype=float)
     y = np.asarray(y, dtype=float)
-    if not np.all(y > 0) or not np.all(np.diff(y) < 0):
-        raise wf.WaveError(f"levels do not fall steadily: {y}")
-    if not y[-1] <= target <= y[0]:
-        raise wf.WaveError(f"target {target:.4g} lies outside the levels {y[-1]:.4g} to {y[0]:.4g}")
-    return float(np.interp(np.log(target), np.log(y[::-1]), x[::-1]))
+    if not np.all(y > 0):
+        raise wf.WaveError(f"levels are not all positive: {y}")
+    for k in range(len(y) - 1):
+        if y[k] >= target >= y[k + 1] and y[k] > y[k + 1]:
+            share = np.log(y[k] / target) / np.log(y[k] / y[k + 1])
+            return float(x[k] + share * (x[k + 1] - x[k]))
+    raise wf.WaveError(f"no falling pair of levels around {target:.4g}: {y}")
 
 
 def solve_falling(coefficients, target, low, high):

@@ -125,6 +125,12 @@ def test_rough_crossing_on_a_falling_law():
     assert fit.rough_crossing(DV, law(DV), law(0.0)) == pytest.approx(0.0, abs=0.01)
 
 
+def test_rough_crossing_past_a_bent_end():
+    levels = law(DV)
+    levels[0] = 0.98 * levels[1]
+    assert fit.rough_crossing(DV, levels, law(0.0)) == pytest.approx(0.0, abs=0.01)
+
+
 def test_rough_crossing_rejects_rising_levels_and_outside_target():
     with pytest.raises(WaveError):
         fit.rough_crossing(DV, law(DV)[::-1], law(0.0))

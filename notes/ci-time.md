@@ -38,3 +38,21 @@ transient twice with a reset between; under the co-simulated sequencer the reset
 d_cosim with no ports, so the deck now runs both directions in one 13.1 us transient. It
 read -55.36, -70.56 and -72.00 dBc at ff_hot, tt and ss_cold, within 0.04 dB of the two
 runs, in about 320 s of user time a corner with three runs side by side.
+
+## Co-simulated sequencer
+
+| 4 | Sequencer co-simulated in every analog bench but wake, ipd and iact (notes on the co-simulated sequencer); trtol kept at 7; drift deck stops CLK after READY; gm deck at reltol 1e-3; thd both ways in one transient; with the 30-seed row and the cosim_match bench added | 46.1 min (2765 s) | 2479 s wall, 18519 s user for the whole `signoff run` | 18519 s user |
+
+Attempt 4 ran on a fresh clone with an empty HOME (8 cores). `make -j4 test` took 223 s and
+`signoff run signoff/healm_core.toml` 55 s. It failed: 14 of the 119 gm runs, all at
+ff_hot and all mismatch samples, stopped on "time reversal in Icarus Shim VPI". ngspice
+had handed the co-simulated logic an input at a time point that it later rejected and
+stepped back from by 39 to 108 ps, and Icarus cannot go back. Only the gm deck ran at
+reltol 1e-3, which rejects more time points; no run at 1e-4 showed it. Coarser Icarus
+time steps (100 ps or 1 ns), under which the shim accepts a step back of less than one
+tick, were tried on one failing sample: at 100 ps the transistor READY flop caught a
+glitch at RELEASE, at 1 ns Gm moved by 0.12 %. The gm deck went back to signoff's reltol
+1e-4, which costs the 40 % of its time that the looser tolerance had bought.
+
+The summed user time of the signoff run (18519 s) is three times the 6,000 s aim, and most
+of it is the 119 gm runs; the whole CI took three times its 15-minute aim.
