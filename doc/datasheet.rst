@@ -89,7 +89,12 @@ Each value below is the worst of tt, ss_cold and ff_hot, that is the largest cap
 and current and the lowest resistance and gain. It comes from ``signoff sim
 signoff/healm.toml pins --corner CORNER --at itun=ITUN`` with the corner of the last
 column and ITUN = 5, 10 or 20 uA for 20, 40 or 80 uS, extracted core. ``make -j2
-pins-runs`` runs all nine.
+pins-runs`` runs all nine. These runs predate the output stage's common-mode balance
+(notes on the output common-mode current) and were not repeated after it, so the
+common-mode current is given instead from the gm bench's icm_ua on the balanced circuit
+(``signoff sim signoff/healm.toml gm --samples 0``, the three corners, extracted core),
+largest magnitude at each target. Before the balance the pins bench read 10.4, 21.6 and
+44.9 uA.
 
 .. list-table::
    :header-rows: 1
@@ -121,10 +126,10 @@ pins-runs`` runs all nine.
      - 24.7
      - ss_cold
    * - Common-mode output current, out of each pin
-     - 10.4 uA
-     - 21.6 uA
-     - 44.9 uA
-     - tt
+     - 0.05 uA
+     - 0.09 uA
+     - 0.73 uA
+     - ss_cold (40 uS: ff_hot)
 
 At tt and 40 uS the same bench reads 260.3 / 260.5 fF on the inputs, 175.1 / 159.6 fF
 on the outputs, Rout = 4.90 MOhm and a gain of 198. The input capacitance does not move

@@ -19,7 +19,7 @@ The datasheet (doc/datasheet.rst) gives the pins, the tuning law, the wake-up se
 
 ## Results
 
-The figures come from `signoff run signoff/healm.toml` inside `.ci/run` on a fresh clone with an empty HOME, which ends in SIGNOFF PASS (56.0 minutes on 8 cores for the whole of CI, over its 30-minute target). The signal core is simulated from its drawn layout's C-only extraction (layout/healm_core.tcl) in every bench; the bias, tuning and sequencer blocks are transistor schematics with junction areas and estimated wire loads. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, R and C high) and ff_hot (1.98 V, 125 C, R and C low). The mismatch rows take 10 fixed seeds at each of the three corners.
+The figures come from `signoff run signoff/healm.toml` inside `.ci/run` on a fresh clone with an empty HOME (@CIRUN@). The signal core is simulated from its drawn layout's C-only extraction (layout/healm_core.tcl) in every bench; the bias and tuning blocks are transistor schematics with junction areas and estimated wire loads, so signoff labels every analog row "met on the schematic" although the core's share of each figure comes from its extraction. The sequencer is co-simulated in the func, gm, bw, thd, drift and stab benches and the model's reference runs (its logic in Icarus through d_cosim, the kit cells that drive its pins as transistors) and is wholly transistors in the wake, ipd and iact benches; rows cosim_match_gm and cosim_match_ready hold the two forms to each other at every corner. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, R and C high) and ff_hot (1.98 V, 125 C, R and C low). The mismatch rows take 10 fixed seeds at each of the three corners, and the project row gm_40_mismatch_ff_hot_30 takes 30 at ff_hot and 40 uS. The table is signoff's own (build/signoff/healm/spec/table.md of that run).
 
 | Row | Limit | Least | Greatest | Worst at | Status |
 |---|---|---|---|---|---|
@@ -51,11 +51,9 @@ The figures come from `signoff run signoff/healm.toml` inside `.ci/run` on a fre
 | flow_setup_slack (5 % derate) | at least 0 ns | 26.93 | 26.93 | slow corner | met |
 | flow_hold_slack (5 % derate) | at least 0 ns | 0.26 | 0.26 | fast corner | met |
 
-The thd rows come from the thd bench's own runs at the three corners (`signoff sim signoff/healm.toml thd --corner CORNER --at itun=10u`), made after the bench took the common mode down as well as up, and not from the CI run above. Stepped down at ff_hot, the X sink's cascode leaves saturation at the negative peaks of the sine (Healm datasheet, THD against the input common mode).
-
 The planted faults are caught in the same run: plate_with_tune_edge (PLATE on TUNE's edge) by logic_bench with 29 failed checks, itun_copy_missing (one ITUN copy left out) by function_tt at 30.28 uS, and replica_copy_narrow (replica B's copy drawn at three quarters) by the model's own model_gm_40_band at 32.18 uS. The model figures are the model's Gm against the whole circuit with the extracted core at the same corner (doc/model.rst).
 
-`signoff run signoff/healm_core.toml` ends in SIGNOFF PASS: DRC and LVS clean, and its row core_replica_match (replica against main pair at VF2 = VF1, extracted core) reads -0.27 % at tt, +0.02 % at ss_cold and -1.82 % at ff_hot against 3 %. Without mismatch the main pair sits within 2.6 % of ITUN / VT at the three corners (worst 20.52 uS at 20 uS and ff_hot). The crossings of the supply and temperature ranges (`make -j3 crossings`, extracted core) meet every Gm row, with +3.6 % at 20 uS at ss, 1.62 V, 125 C and R low the largest excess.
+`signoff run signoff/healm_core.toml` ends in SIGNOFF PASS: DRC and LVS clean, and its row core_replica_match (replica against main pair at VF2 = VF1, extracted core) reads -0.50 % at tt, -0.15 % at ss_cold and -2.00 % at ff_hot against 3 %. Without mismatch the main pair sits within 2.5 % of ITUN / VT at the three corners (worst 20.49 uS at 20 uS and ff_hot, gm bench with --samples 0 on the final circuit). The crossings of the supply and temperature ranges (`make -j3 crossings`, extracted core) meet every Gm row, with +3.6 % at 20 uS at ss, 1.62 V, 125 C and R low the largest excess.
 
 The wake-up figure reads 2.03 us in some cases (5 uA at every corner, 10 uA at tt and ff_hot), which is the READY edge: the output settles earlier, but the clock edges before and at READY kick it by a fixed 0.07 to 0.2 uA, more than 2 % of the wake bench's small signal at 20 and 40 uS. The clock is gated after READY, so nothing disturbs the output later (doc/datasheet.rst, Wake-up sequence).
 
@@ -108,4 +106,4 @@ The datasheet's runs stay out of CI too. `make -j3 datasheet-runs` runs the gm, 
 
 ## Status
 
-What is not met yet is listed in signoff/pending, which CI prints: the CI time against its 30-minute aim, the 2 % aim for the systematic Gm error at the hot crossings, the design review's 100-seed sigma (not rerun since the drawn core), and the CPU table, which predates the latest circuit and benches. Every row of the specification is met in CI.
+What is not met yet is listed in signoff/pending, which CI prints: the CI time against its aims of 15 minutes and 6,000 s of simulation, the 2 % aim for the systematic Gm error at the hot crossings, the design review's 100-seed sigma (make review-r2, not run at ff_hot yet), and the CPU table, which predates the output stage's balance. Every row of the specification is met in CI.
