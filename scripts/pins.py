@@ -18,21 +18,23 @@ def level(time, wave, window):
     return {name: np.mean(wf.span(time, values, window)) for name, values in wave.items()}
 
 
-def gm(time, wave, first, second):
+def differential_step(time, wave, first, second, voltage, least, what):
+    """Step of a differential voltage and of the differential output current between two windows."""
     a, b = level(time, wave, first), level(time, wave, second)
-    vin = (a["vinp"] - a["vinn"]) - (b["vinp"] - b["vinn"])
+    step = (a[f"{voltage}p"] - a[f"{voltage}n"]) - (b[f"{voltage}p"] - b[f"{voltage}n"])
     iout = (a["ioutp"] - a["ioutn"]) - (b["ioutp"] - b["ioutn"])
-    if abs(vin) < MIN_INPUT_STEP:
-        raise wf.WaveError(f"input levels differ by {abs(vin):.3g} V, need at least 1 mV")
+    if abs(step) < least:
+        raise wf.WaveError(f"{what} levels differ by {abs(step):.3g} V, need at least 1 mV")
+    return step, iout
+
+
+def gm(time, wave, first, second):
+    vin, iout = differential_step(time, wave, first, second, "vin", MIN_INPUT_STEP, "input")
     return iout / vin
 
 
 def output_resistance(time, wave, first, second):
-    a, b = level(time, wave, first), level(time, wave, second)
-    vout = (a["voutp"] - a["voutn"]) - (b["voutp"] - b["voutn"])
-    iout = (a["ioutp"] - a["ioutn"]) - (b["ioutp"] - b["ioutn"])
-    if abs(vout) < MIN_OUTPUT_STEP:
-        raise wf.WaveError(f"output levels differ by {abs(vout):.3g} V, need at least 1 mV")
+    vout, iout = differential_step(time, wave, first, second, "vout", MIN_OUTPUT_STEP, "output")
     if iout == 0:
         raise wf.WaveError("output current does not move with the output level")
     # The outputs source Gm x vin and sink vout / Rout
