@@ -19,7 +19,7 @@ The datasheet (doc/datasheet.rst) gives the pins, the tuning law, the wake-up se
 
 ## Results
 
-The figures come from `signoff run signoff/healm.toml` inside `.ci/run` on a fresh clone with an empty HOME (@CIRUN@). The signal core is simulated from its drawn layout's C-only extraction (layout/healm_core.tcl) in every bench; the bias and tuning blocks are transistor schematics with junction areas and estimated wire loads, so signoff labels every analog row "met on the schematic" although the core's share of each figure comes from its extraction. The sequencer is co-simulated in the func, gm, bw, thd, drift and stab benches and the model's reference runs (its logic in Icarus through d_cosim, the kit cells that drive its pins as transistors) and is wholly transistors in the wake, ipd and iact benches; rows cosim_match_gm and cosim_match_ready hold the two forms to each other at every corner. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, R and C high) and ff_hot (1.98 V, 125 C, R and C low). The mismatch rows take 10 fixed seeds at each of the three corners, and the project row gm_40_mismatch_ff_hot_30 takes 30 at ff_hot and 40 uS. The table is signoff's own (build/signoff/healm/spec/table.md of that run).
+The figures come from `signoff run signoff/healm.toml` inside `.ci/run` on a fresh clone with an empty HOME. The signal core is simulated from its drawn layout's C-only extraction (layout/healm_core.tcl) in every bench; the bias and tuning blocks are transistor schematics with junction areas and estimated wire loads, so signoff labels every analog row "met on the schematic" although the core's share of each figure comes from its extraction. The sequencer is co-simulated in the func, gm, bw, thd, drift and stab benches and the model's reference runs (its logic in Icarus through d_cosim, the kit cells that drive its pins as transistors) and is wholly transistors in the wake, ipd and iact benches; rows cosim_match_gm and cosim_match_ready hold the two forms to each other at every corner. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, R and C high) and ff_hot (1.98 V, 125 C, R and C low). The mismatch rows take 10 fixed seeds at each of the three corners, and the project row gm_40_mismatch_ff_hot_30 takes 30 at ff_hot and 40 uS. The table below is still the one from the last CI run that completed, on the circuit before the co-simulated sequencer and the balanced output stage (SIGNOFF PASS, 56.0 minutes). A CI run of the current circuit did not finish within the session that built it. Figures of the current circuit from single runs: cosim_match_gm -0.0069 % and cosim_match_ready -0.12 ns at tt (`signoff sim ... cosim_match --corner tt`); output_cm_current -0.65 to +0.73 uA and gm_20/40/80 20.14 to 20.49, 40.10 to 40.84 and 78.58 to 81.31 uS over the three corners (`signoff sim ... gm --samples 0`); thd_40 -55.36 dBc at ff_hot with the common mode down, -70.56 at tt, -72.00 at ss_cold (`signoff sim ... thd`); all extracted core. build/signoff/healm/spec/table.md of a CI run holds every row.
 
 | Row | Limit | Least | Greatest | Worst at | Status |
 |---|---|---|---|---|---|
