@@ -19,37 +19,45 @@ The datasheet (doc/datasheet.rst) gives the pins, the tuning law, the wake-up se
 
 ## Results
 
-The figures come from `signoff run signoff/healm.toml` inside `.ci/run` on a fresh clone with an empty HOME. The signal core is simulated from its drawn layout's C-only extraction (layout/healm_core.tcl) in every bench; the bias and tuning blocks are transistor schematics with junction areas and estimated wire loads, so signoff labels every analog row "met on the schematic" although the core's share of each figure comes from its extraction. The sequencer is co-simulated in the func, gm, bw, thd, drift and stab benches and the model's reference runs (its logic in Icarus through d_cosim, the kit cells that drive its pins as transistors) and is wholly transistors in the wake, ipd and iact benches; rows cosim_match_gm and cosim_match_ready hold the two forms to each other at every corner. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, R and C high) and ff_hot (1.98 V, 125 C, R and C low). The mismatch rows take 10 fixed seeds at each of the three corners, and the project row gm_40_mismatch_ff_hot_30 takes 30 at ff_hot and 40 uS. The table below is still the one from the last CI run that completed, on the circuit before the co-simulated sequencer and the balanced output stage (SIGNOFF PASS, 56.0 minutes). A CI run of the current circuit did not finish within the session that built it. Figures of the current circuit from single runs: cosim_match_gm -0.0069 % and cosim_match_ready -0.12 ns at tt (`signoff sim ... cosim_match --corner tt`); output_cm_current -0.65 to +0.73 uA and gm_20/40/80 20.14 to 20.49, 40.10 to 40.84 and 78.58 to 81.31 uS over the three corners (`signoff sim ... gm --samples 0`); thd_40 -55.36 dBc at ff_hot with the common mode down, -70.56 at tt, -72.00 at ss_cold (`signoff sim ... thd`); all extracted core. build/signoff/healm/spec/table.md of a CI run holds every row.
+The figures come from `signoff run signoff/healm.toml` inside `.ci/run` on a fresh clone with an empty HOME. The signal core is simulated from its drawn layout's C-only extraction (layout/healm_core.tcl) in every bench; the bias and tuning blocks are transistor schematics with junction areas and estimated wire loads, so signoff labels every analog row "met on the schematic" although the core's share of each figure comes from its extraction. The sequencer is co-simulated in the func, gm, bw, thd, drift and stab benches and the model's reference runs (its logic in Icarus through d_cosim, the kit cells that drive its pins as transistors) and is wholly transistors in the wake, ipd and iact benches; rows cosim_match_gm and cosim_match_ready hold the two forms to each other at every corner. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, R and C high) and ff_hot (1.98 V, 125 C, R and C low). The mismatch rows take 10 fixed seeds at each of the three corners, and the project row gm_40_mismatch_ff_hot_30 takes 30 at ff_hot and 40 uS. The table below is signoff's own spec table from a CI run of this circuit on a fresh clone with an empty HOME (commit f88e16b): its spec group passed all 33 items in 3093 s on 8 cores after `make -j4 test` took 169 s; its faults group and the healm_core run were still going when the session that made it ended, so the whole run's time is not recorded.
 
-| Row | Limit | Least | Greatest | Worst at | Status |
-|---|---|---|---|---|---|
-| function_tt: Gm at ITUN 10 uA | 36 to 44 uS | 40.31 | 40.31 | tt | met |
-| function: every corner | 36 to 44 uS | 40.14 | 40.90 | ff_hot | met |
-| gm_20 (extracted core) | 18 to 22 uS | 20.16 | 20.52 | ff_hot | met |
-| gm_40 (extracted core) | 36 to 44 uS | 40.14 | 40.90 | ff_hot | met |
-| gm_80 (extracted core) | 72 to 88 uS | 78.73 | 81.44 | ff_hot | met |
-| gm_20_mismatch (10 seeds, 3 corners) | 18 to 22 uS | 19.73 | 21.06 | ff_hot, sample 8 | met |
-| gm_40_mismatch (10 seeds, 3 corners) | 36 to 44 uS | 39.34 | 42.02 | ff_hot, sample 8 | met |
-| gm_80_mismatch (10 seeds, 3 corners) | 72 to 88 uS | 77.42 | 83.63 | ff_hot, sample 8 | met |
-| bandwidth_80 (extracted core) | at least 25 MHz | 74.8 | 113.4 | ff_hot | met |
-| bandwidth_80_stretch | at least 50 MHz | 74.8 | 113.4 | ff_hot | met (stretch) |
-| thd_40 (extracted core) | at most -45 dBc | -72.0 | -55.3 | ff_hot, common mode down | met |
-| thd_40_stretch | at most -55 dBc | -72.0 | -55.3 | ff_hot, common mode down | met (stretch) |
-| wake_up | at most 3 us | 1.09 | 2.03 | ss_cold, 5 uA | met |
-| drift (ff_hot) | at most 5 % | 0.001 | 0.021 | ff_hot, 5 uA | met |
-| supply_power_down (ff_hot) | at most 20 uA | 1.07 | 1.07 | ff_hot | met |
-| supply_active (tt, 40 uS) | at most 1.8 mA | 1.07 | 1.07 | tt | met |
-| stability_bias, _tuning, _conveyor | at most 10 % | 0 | 0.040 | tt | met |
-| stability_vfol_buffer (project row) | at most 10 % | 0 | 0.003 | ff_hot | met |
-| stability_ve0_buffer (project row) | at most 10 % | 0.58 | 1.53 | ff_hot | met |
-| release_gate_floor (project row) | at least 0 V | 0.081 | 0.971 | ss_cold, 10 uA | met |
-| model_gm: model against transistors | within 3 % | +0.10 | +0.58 | ss_cold | met |
-| model_gm_20/40/80_band (model, tt, project rows) | the gm rows' bands | 20.22, 40.35, 80.14 | | tt | met |
-| logic_bench: failed checks (RTL and gates) | 0 | 0 | 0 | | met |
-| logic_reset: unknown outputs after reset | 0 | 0 | 0 | | met |
-| flow_violations (sky130hd, routed) | 0 | 0 | 0 | | met |
-| flow_setup_slack (5 % derate) | at least 0 ns | 26.93 | 26.93 | slow corner | met |
-| flow_hold_slack (5 % derate) | at least 0 ns | 0.26 | 0.26 | fast corner | met |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Whole circuit wakes, tunes and transconducts (ITUN 10 uA), typical | at least 36, at most 44 | 40.25 | uS | tt itun=10u | 40.25 | 40.25 | met on the schematic |
+| Whole circuit wakes, tunes and transconducts (ITUN 10 uA), every corner | at least 36, at most 44 | 40.843 | uS | ff_hot itun=10u | 40.109 | 40.843 | met on the schematic |
+| Untrimmed Gm at the 20 uS target (ITUN 5 uA), extracted core | at least 18, at most 22 | 20.491 | uS | ff_hot itun=5u | 20.145 | 20.491 | met on the schematic |
+| Untrimmed Gm at the 40 uS target (ITUN 10 uA), extracted core | at least 36, at most 44 | 40.843 | uS | ff_hot itun=10u | 40.109 | 40.843 | met on the schematic |
+| Untrimmed Gm at the 80 uS target (ITUN 20 uA), extracted core | at least 72, at most 88 | 78.591 | uS | ss_cold itun=20u | 78.591 | 81.307 | met on the schematic |
+| Untrimmed Gm at 20 uS over mismatch, extracted core | at least 18, at most 22 | 21.06 | uS | ss_cold itun=5u sample 10 | 19.478 | 21.06 | met on the schematic |
+| Untrimmed Gm at 40 uS over mismatch, extracted core | at least 36, at most 44 | 41.939 | uS | ss_cold itun=10u sample 10 | 38.737 | 41.939 | met on the schematic |
+| Untrimmed Gm at 80 uS over mismatch, extracted core | at least 72, at most 88 | 76.328 | uS | ss_cold itun=20u sample 8 | 76.328 | 83.46 | met on the schematic |
+| Gm -3 dB bandwidth at 80 uS, outputs held at mid-supply with 0.5 pF loads, extracted core | at least 25 | 77.793 | MHz | ff_hot itun=20u | 77.793 | 120.5 | met on the schematic |
+| Gm -3 dB bandwidth at 80 uS, stretch goal, extracted core | at least 50 | 77.793 | MHz | ff_hot itun=20u | 77.793 | 120.5 | met on the schematic (stretch) |
+| THD at 40 uS, 1 MHz, 1.0 Vpp differential input, extracted core | at most -45 | -56.122 | dBc | ff_hot itun=10u | -71.791 | -56.122 | met on the schematic |
+| THD at 40 uS, 1 MHz, 1.0 Vpp differential input, stretch goal, extracted core | at most -55 | -56.122 | dBc | ff_hot itun=10u | -71.791 | -56.122 | met on the schematic (stretch) |
+| PD release to Gm within 2 % of its final value, at each target | at most 3 | 1.5467 | us | ff_hot itun=5u | 0.96091 | 1.5467 | met on the schematic |
+| Gm drift over a 20 us active window after READY, at each target | at most 5 | 0.025986 | % | ff_hot itun=5u | 0.0011454 | 0.025986 | met on the schematic |
+| VDD current in power-down, sequencer clocked, 125 C fast corner | at most 20 | 1.0755 | uA | ff_hot | 1.0755 | 1.0755 | met on the schematic |
+| VDD current when awake at 40 uS, typical | at most 1.8 | 1.1376 | mA | tt itun=10u | 1.1376 | 1.1376 | met on the schematic |
+| Bias loop: overshoot of IB after a 5 % VREF step | at most 10 | 0.0039872 | % | ff_hot | 0 | 0.0039872 | met on the schematic |
+| Tuning loop: overshoot of VF2 after a 10 % ITUN step at 80 uS | at most 10 | 0.043435 | % | ff_hot | 0.035401 | 0.043435 | met on the schematic |
+| Conveyor loops: overshoot of the output current after a 20 mV input step at 80 uS | at most 10 | 0.0042629 | % | ss_cold | 0.0036901 | 0.0042629 | met on the schematic |
+| Model Gm against the transistors at 20, 40 and 80 uS (worst error) | at least -3, at most 3 | 0.63086 | % | ss_cold | 0.2151 | 0.63086 | met on the schematic |
+| Sequencer bench around the model: failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Sequencer reset test in Icarus: unknown outputs after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Sequencer through the stock OpenROAD flow: routing and DRC violations | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Sequencer worst setup slack over slow and fast corners, 5 % derate | at least 0 | 26.927 | ns | tt | 26.927 | 26.927 | met |
+| Sequencer worst hold slack over slow and fast corners, 5 % derate | at least 0 | 0.2645 | ns | tt | 0.2645 | 0.2645 | met |
+| VFOL buffer: overshoot of VFOL after the 5 % VREF step | at most 10 | 0.0031972 | % | tt | 0 | 0.0031972 | met on the schematic |
+| VE0 buffer: overshoot of VE0 after the 5 % VREF step | at most 10 | 1.5823 | % | ff_hot | 0.66193 | 1.5823 | met on the schematic |
+| Lowest mirror floating gate from RELEASE to 0.5 us after it (main P and replica A) | at least 0 | 0.068023 | V | ss_cold itun=20u | 0.068023 | 0.92465 | met on the schematic |
+| Common-mode output current at zero input, out of each pin, extracted core | at least -2, at most 2 | 0.7277 | uA | ss_cold itun=20u | -0.64833 | 0.7277 | met on the schematic |
+| Model Gm at ITUN 5 uA, fitted at tt | at least 18, at most 22 | 20.212 | uS | tt | 20.212 | 20.212 | met on the schematic |
+| Model Gm at ITUN 10 uA, fitted at tt | at least 36, at most 44 | 40.325 | uS | tt | 40.325 | 40.325 | met on the schematic |
+| Model Gm at ITUN 20 uA, fitted at tt | at least 72, at most 88 | 80.085 | uS | tt | 80.085 | 80.085 | met on the schematic |
+| Gm of the func deck, co-simulated sequencer against transistors (ITUN 10 uA) | at least -0.2, at most 0.2 | -0.0132 | % | ff_hot itun=10u | -0.0132 | -0.0097 | met on the schematic |
+| READY of the func deck, co-simulated sequencer against transistors | at least -50, at most 50 | -0.208 | ns | ss_cold itun=10u | -0.208 | -0.104 | met on the schematic |
+| Untrimmed Gm at 40 uS over 30 mismatch seeds at ff_hot, extracted core | at least 36, at most 44 | 41.907 | uS | ff_hot itun=10u sample 2 | 40.078 | 41.907 | met on the schematic |
 
 The planted faults are caught in the same run: plate_with_tune_edge (PLATE on TUNE's edge) by logic_bench with 29 failed checks, itun_copy_missing (one ITUN copy left out) by function_tt at 30.28 uS, and replica_copy_narrow (replica B's copy drawn at three quarters) by the model's own model_gm_40_band at 32.18 uS. The model figures are the model's Gm against the whole circuit with the extracted core at the same corner (doc/model.rst).
 
