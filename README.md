@@ -19,7 +19,7 @@ The datasheet (doc/datasheet.rst) gives the pins, the tuning law, the wake-up se
 
 ## Results
 
-The figures come from `signoff run signoff/healm.toml` inside `.ci/run` on a fresh clone with an empty HOME. The signal core is simulated from its drawn layout's C-only extraction (layout/healm_core.tcl) in every bench; the bias and tuning blocks are transistor schematics with junction areas and estimated wire loads, so signoff labels every analog row "met on the schematic" although the core's share of each figure comes from its extraction. The sequencer is co-simulated in the func, gm, bw, thd, drift and stab benches and the model's reference runs (its logic in Icarus through d_cosim, the kit cells that drive its pins as transistors) and is wholly transistors in the wake, ipd and iact benches; rows cosim_match_gm and cosim_match_ready hold the two forms to each other at every corner. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, R and C high) and ff_hot (1.98 V, 125 C, R and C low). The mismatch rows take 10 fixed seeds at each of the three corners, and the project row gm_40_mismatch_ff_hot_30 takes 30 at ff_hot and 40 uS. The table below is signoff's own spec table from a CI run of this circuit on a fresh clone with an empty HOME (commit f88e16b): its spec group passed all 33 items in 3093 s on 8 cores after `make -j4 test` took 169 s; its faults group and the healm_core run were still going when the session that made it ended, so the whole run's time is not recorded.
+The figures come from `signoff run signoff/healm.toml` inside `.ci/run` on a fresh clone with an empty HOME. The signal core is simulated from its drawn layout's C-only extraction (layout/healm_core.tcl) in every bench; the bias and tuning blocks are transistor schematics with junction areas and estimated wire loads, so signoff labels every analog row "met on the schematic" although the core's share of each figure comes from its extraction. The sequencer is co-simulated in the func, gm, bw, thd, drift and stab benches and the model's reference runs (its logic in Icarus through d_cosim, the kit cells that drive its pins as transistors) and is wholly transistors in the wake, ipd and iact benches; rows cosim_match_gm and cosim_match_ready hold the two forms to each other at every corner. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, R and C high) and ff_hot (1.98 V, 125 C, R and C low). The mismatch rows take 10 fixed seeds at each of the three corners, and the project row gm_40_mismatch_ff_hot_30 takes 30 at ff_hot and 40 uS. The table below is signoff's own spec table from a CI run of this circuit on a fresh clone with an empty HOME (commit f88e16b): its spec group passed all 33 items in 3093 s on 8 cores after `make -j4 test` took 169 s; the whole of CI took 58.6 minutes (3514 s), the healm run 3288 s wall and 24616 s of user time, and both configurations ended in SIGNOFF PASS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
