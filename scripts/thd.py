@@ -9,22 +9,20 @@ import wavefile as wf
 POINTS_PER_CYCLE = 1024
 
 
-def record(text):
-    """A wrdata file, or LABEL=FILE for one of several runs."""
-    label, sign, path = text.partition("=")
-    if not sign:
-        return None, text
-    if not path:
-        raise ValueError(f"no file after the label: {text!r}")
-    return wf.figure_name(label), path
+def labelled(convert):
+    """A VALUE, or LABEL=VALUE for one of several records, with VALUE passed through convert."""
+    def parse(text):
+        label, sign, value = text.partition("=")
+        if not sign:
+            return None, convert(text)
+        if not value:
+            raise ValueError(f"nothing after the label: {text!r}")
+        return wf.figure_name(label), convert(value)
+    return parse
 
 
-def start_time(text):
-    """A start time, or LABEL=TIME for one of several records."""
-    label, sign, value = text.partition("=")
-    if not sign:
-        return None, wf.quantity(text)
-    return wf.figure_name(label), wf.quantity(value)
+record = labelled(str)
+start_time = labelled(wf.quantity)
 
 
 def labelled_name(name, label):
