@@ -22,8 +22,9 @@ signoff: sim-inputs
 clean:
 	rm -rf build
 
-# CPU time of every bench at tt without mismatch samples (figures for doc/cpu.rst); make -j
-# runs them together
+# CPU time of every bench at tt without mismatch samples, and the time points of its decks
+# (figures for doc/cpu.rst); make -j runs them together. The time points come from a second
+# run of each deck (scripts/timepoints.py), after the timed one.
 BENCHES := func gm bw thd wake drift ipd iact stab cosim_match model
 .PHONY: cpu-times $(BENCHES:%=cpu-%)
 cpu-times: $(BENCHES:%=cpu-%)
@@ -31,8 +32,10 @@ cpu-times: $(BENCHES:%=cpu-%)
 
 $(BENCHES:%=cpu-%): cpu-%: sim-inputs
 	mkdir -p build/cpu
-	/usr/bin/time -f "$* %U" -o build/cpu/$*.txt \
+	/usr/bin/time -f "$* user_s=%U" -o build/cpu/$*.time \
 		$(SIGNOFF) sim $(CONFIG) $* --corner tt --samples 0 -j 1 --out build/cpu/$* > /dev/null
+	python3 scripts/timepoints.py $* build/cpu/$* > build/cpu/$*.points
+	paste -d ' ' build/cpu/$*.time build/cpu/$*.points | cut -d ' ' -f 1,2,4- > build/cpu/$*.txt
 
 # Headroom of every stack at READY at the three corners (figures for doc/headroom.rst), on the
 # schematic because the bench reads a device's VDSAT by its schematic name

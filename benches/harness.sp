@@ -1,12 +1,13 @@
 * Bench harness shared by the full-circuit decks
 * Each deck includes this file and then one of dut.sp (the sequencer as transistors) or
-* dut_cosim.sp (the sequencer co-simulated), drives nodes inp_src and inn_src, and may move
-* the steps below.
+* dut_cosim.sp (the sequencer co-simulated), each of which sets the clock; it drives nodes
+* inp_src and inn_src, and may move the steps below.
 .param tpd=0.5u
 .param tvref=1 vref_step=0
 .param titun=1 itun_step=0
-* the clock starts at tclk; a long SLEEP may hold it low, since the sequencer gates it there,
-* and a long record may stop it after clk_pulses periods (0 runs it for ever)
+* the clock (in dut.sp) starts at tclk; a long SLEEP may hold it low, since the sequencer gates
+* it there, and a long record may stop it after clk_pulses periods (0 runs it for ever); the
+* co-simulated form makes the clock inside its logic and takes neither
 .param tclk=0 clk_pulses=0
 
 * supply and references
@@ -20,8 +21,7 @@ VTUNN tunn 0 0.20
 IITUN 0 itun pwl(0 {itun} {titun} {itun} {titun+1n} {itun*(1+itun_step)})
 RITUN itun 0 1G
 
-* 10 MHz clock and PD, real edges through 50 Ohm
-VCLK clk_src 0 pulse(0 {vdd} {tclk+25n} 1n 1n 49n 100n {clk_pulses})
+* CLK through 50 Ohm from VCLK, which dut.sp or dut_cosim.sp sets; PD with a real edge
 RCLK clk_src clk 50
 VPD pd_src 0 pwl(0 {vdd} {tpd} {vdd} {tpd+1n} 0)
 RPD pd_src pd 50

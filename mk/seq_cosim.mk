@@ -1,17 +1,41 @@
-# Sequencer for co-simulation: the gate netlist in Icarus behind the cells that drive its pins
+# Sequencer for co-simulation: the gate netlist and the clock in Icarus, behind the output
+# stages that drive its pins
 
 SEQ_COSIM := build/healm_seq_cosim
 
-.PHONY: cosim sim-inputs
+# The bench clock that the logic makes in place of benches/dut.sp's VCLK: its period and the
+# time of its first rising edge at mid-supply (25 ns delay and half of the 1 ns rise), in ns;
+# and d_cosim's output delay, which bounds the time step of every co-simulated deck
+SEQ_COSIM_CLOCK := --clock-period 100 --clock-first-rise 25.5 --output-delay 5
+
+# ngspice lowercases the strings of XSPICE models, so d_cosim must load the compiled logic by a
+# path without capitals: the build folder's own path, or else a link to it under /tmp named by
+# a hash of the checkout's path
+ifeq ($(shell printf '%s' '$(CURDIR)' | grep -c '[A-Z]'),0)
+SEQ_COSIM_LOAD_DIR := $(CURDIR)/build
+else
+SEQ_COSIM_LOAD_DIR := /tmp/healm-cosim-$(shell id -u)/$(shell printf '%s' '$(CURDIR)' | sha1sum | cut -c1-16)
+endif
+
+.PHONY: cosim cosim-load sim-inputs
 all: cosim
-cosim: $(SEQ_COSIM).sp $(SEQ_COSIM).vvp build/healm_top_cosim.sp
+cosim: $(SEQ_COSIM).sp $(SEQ_COSIM).vvp build/healm_top_cosim.sp cosim-load
 
 # What a run of signoff/healm.toml reads from build/
 sim-inputs: seq cosim layout
 
-$(SEQ_COSIM).sp $(SEQ_COSIM).v &: $(SEQ_NETLIST).sp $(SEQ_NETLIST).v scripts/seq_cosim.py scripts/seq_netlist.py
-	python3 scripts/seq_cosim.py $(SEQ_NETLIST).sp $(SEQ_NETLIST).v --spice-out $(SEQ_COSIM).sp \
-		--verilog-out $(SEQ_COSIM).v --vvp $(SEQ_COSIM).vvp
+cosim-load: $(SEQ_COSIM).vvp
+ifneq ($(SEQ_COSIM_LOAD_DIR),$(CURDIR)/build)
+	mkdir -p $(dir $(SEQ_COSIM_LOAD_DIR))
+	ln -sfn $(CURDIR)/build $(SEQ_COSIM_LOAD_DIR)
+endif
+	test -s $(SEQ_COSIM_LOAD_DIR)/healm_seq_cosim.vvp
+
+$(SEQ_COSIM).sp $(SEQ_COSIM).v &: $(SEQ_NETLIST).sp $(SEQ_NETLIST).v $(SEQ_CELL_SPICE) scripts/seq_cosim.py \
+		scripts/seq_netlist.py mk/seq_cosim.mk
+	python3 scripts/seq_cosim.py $(SEQ_NETLIST).sp $(SEQ_NETLIST).v --cells $(SEQ_CELL_SPICE) \
+		--spice-out $(SEQ_COSIM).sp --verilog-out $(SEQ_COSIM).v \
+		--vvp $(SEQ_COSIM_LOAD_DIR)/healm_seq_cosim.vvp $(SEQ_COSIM_CLOCK)
 
 $(SEQ_COSIM).vvp: $(SEQ_COSIM).v $(SEQ_NETLIST).v $(SEQ_CELL_MODELS)
 	$(SEQ_IVERILOG) -DFUNCTIONAL -DUNIT_DELAY=#1 -s healm_seq_cosim -o $@ $^

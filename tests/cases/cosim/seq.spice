@@ -23,5 +23,7 @@ X0 GCLK CLK VGND VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u
 .ends
 
 .subckt sky130_fd_sc_hd__dfrtp_1 CLK D RESET_B VGND VNB VPB VPWR Q
-X0 Q D VGND VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u
+X0 a_1 D VGND VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u
+X5 VGND a_1283_21# Q VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X19 VPWR a_1283_21# Q VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
 .ends
