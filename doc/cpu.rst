@@ -1,94 +1,122 @@
 CPU time of the benches
 =======================
 
-Each figure is the user CPU time of ``signoff sim signoff/healm.toml BENCH --corner tt
---samples 0 -j 1``, taken with ``make -j5 cpu-times`` (GNU time, children included) on
-the 8-core development machine, with five benches side by side and two more
-simulations of other work beside them, before the fifth conveyor of the output stage
-joined the core (notes on the output common-mode current). Every run is one ngspice
-thread on the whole circuit with the core extracted and Gear integration at reltol 1e-4.
-The gm deck ran at reltol 1e-3 then; it is now the func deck itself, so its row gives the
-func deck's time. The sequencer is co-simulated (benches/dut_cosim.sp) except in the
-wake, ipd and iact benches and in the transistor half of cosim_match, which keep its
-transistor netlist. The model bench's figure holds its block runs, its fit, the model in
-Icarus and three whole-circuit reference runs, three at a time.
+Per bench at tt
+---------------
 
-.. list-table::
+Each row is one ``make cpu-times`` target, ``signoff sim signoff/healm.toml BENCH --corner
+tt --samples 0 -j 1``, on the 8-core development machine. The CPU time is the user time of
+that command (GNU time, children included), so it holds signoff's extraction of the drawn
+core and the bench's own scripts as well as ngspice. The time points are ngspice's accepted
+and rejected time points, summed over the bench's decks, read by scripts/timepoints.py from
+a second run of each deck with ``rusage all``. Every run is one ngspice thread on the whole
+circuit with the core extracted, Gear integration, at signoff's reltol 1e-4 except the thd
+deck (reltol 1e-3, notes on CI time). The sequencer is co-simulated (benches/dut_cosim.sp:
+every flop and the clock in Icarus, the output stages that drive the pins as transistors)
+except in the wake, ipd and iact benches and the transistor half of cosim_match, which keep
+its transistor netlist and the bench's analog clock.
+
+The func, gm, bw, thd, wake, drift, ipd, iact and stab rows ran four at a time beside the
+100-seed ``make review-r2`` run (four more simulations), the cosim_match and model rows two
+at a time beside the wake bench's time-point reruns; CPU times taken with eight simulations
+on eight cores run slower than on an idle machine, while the time points do not move. The
+model row holds the model bench's block runs, its fit, the model in Icarus and three
+whole-circuit reference runs.
+
+.. list-table:: ``make cpu-times`` on the final circuit, tt, extracted core
    :header-rows: 1
 
    * - Bench
-     - Runs at tt
+     - Decks at tt
      - Simulated time
      - CPU time (s)
-     - Per run (s)
+     - Accepted time points
+     - Rejected time points
      - Sequencer
    * - func
      - 1
      - 3.06 us
-     - 100
-     - 100
+     - 18.0
+     - 1,550
+     - 357
      - co-simulated
    * - gm
-     - 3 (3 targets)
-     - 3.06 us
-     - about 300
-     - 100 (func deck)
+     - 3 (3 targets, func deck)
+     - 3.06 us each
+     - 42.9
+     - 4,633
+     - 1,081
      - co-simulated
    * - bw
      - 1
      - 3.1 us
-     - 121
-     - 121
+     - 32.3
+     - 3,729
+     - 287
      - co-simulated
    * - thd
      - 1 (both common-mode directions)
      - 13.1 us
-     - 317
-     - 317
+     - 32.8
+     - 3,644
+     - 173
      - co-simulated
    * - wake
      - 3
-     - 3.8 us
-     - 860
-     - 287
+     - 3.8 us each
+     - 531.1
+     - 12,293
+     - 3,753
      - transistors
    * - drift
      - 3
-     - 23.2 us, CLK stopped after READY
-     - 326
-     - 109
+     - 23.2 us each
+     - 100.5
+     - 16,635
+     - 1,054
      - co-simulated
    * - ipd
      - 1
      - 3 us
-     - 240
-     - 240
+     - 117.6
+     - 4,630
+     - 659
      - transistors
    * - iact
      - 1
      - 3.3 us
-     - 333
-     - 333
+     - 201.9
+     - 4,529
+     - 1,182
      - transistors
    * - stab
      - 1
      - 6.8 us
-     - 271
-     - 271
+     - 51.6
+     - 7,447
+     - 290
      - co-simulated
    * - cosim_match
-     - 1 (func deck twice)
-     - 3.06 us
-     - 389
-     - 389
+     - 2 (func deck both ways)
+     - 3.06 us each
+     - 144.4
+     - 5,145
+     - 1,507
      - both
    * - model
-     - 1
+     - 9 (block runs and 3 whole-circuit runs)
      - block runs and 3 x 3.06 us
-     - 362
-     - 362
+     - 77.0
+     - 14,676
+     - 2,003
      - co-simulated
 
-The co-simulated func deck costs about 40 % of the transistor one (notes on the
-co-simulated sequencer): the clock's edges still switch the clock gate and the BIAS_EN
-flop, which stay transistors, and cost about 40 time points of the whole circuit each.
+The transistor benches now take most of the time: wake, ipd and iact are 851 s of the 1,350 s
+above. Of cosim_match's 5,145 accepted time points, the func deck with the transistor
+sequencer takes 3,595 (the total less the co-simulated func deck's 1,550). A drift deck takes
+about 5,500 points for 23.2 us, since it steps at most 5 ns, the delay with which d_cosim hands
+the logic's outputs on (notes on the co-simulated sequencer).
+
+Before the clock moved into the logic, one func run at tt took 41.7 s of user time and
+2,872 accepted and 819 rejected time points, the clock's edges costing about 40 time points
+each before READY and after it (design review M6).

@@ -88,13 +88,9 @@ zero input with both outputs at VDD/2, and the load must take it.
 Each value below is the worst of tt, ss_cold and ff_hot, that is the largest capacitance
 and current and the lowest resistance and gain. It comes from ``signoff sim
 signoff/healm.toml pins --corner CORNER --at itun=ITUN`` with the corner of the last
-column and ITUN = 5, 10 or 20 uA for 20, 40 or 80 uS, extracted core. ``make -j2
-pins-runs`` runs all nine. These runs predate the output stage's common-mode balance
-(notes on the output common-mode current) and were not repeated after it, so the
-common-mode current is given instead from the gm bench's icm_ua on the balanced circuit
-(``signoff sim signoff/healm.toml gm --samples 0``, the three corners, extracted core),
-largest magnitude at each target. Before the balance the pins bench read 10.4, 21.6 and
-44.9 uA.
+column and ITUN = 5, 10 or 20 uA for 20, 40 or 80 uS, extracted core, co-simulated
+sequencer with its clock in the logic; ``make -j2 pins-runs`` runs all nine, and these
+are its figures on the balanced output stage (notes on the output common-mode current).
 
 .. list-table::
    :header-rows: 1
@@ -111,39 +107,43 @@ largest magnitude at each target. Before the balance the pins bench read 10.4, 2
      - 288.0 / 288.2 fF
      - ss_cold
    * - Output capacitance, OUTP / OUTN, at 1 MHz
-     - 173.1 / 154.4 fF
-     - 179.9 / 164.7 fF
-     - 198.4 / 190.5 fF
+     - 184.4 / 156.2 fF
+     - 195.2 / 166.5 fF
+     - 218.3 / 188.6 fF
      - ss_cold
    * - Differential output resistance Rout
-     - 11.5 MOhm
-     - 3.97 MOhm
-     - 0.313 MOhm
+     - 8.87 MOhm
+     - 2.25 MOhm
+     - 0.162 MOhm
      - ss_cold
    * - Intrinsic gain Gm x Rout
-     - 232
-     - 160
-     - 24.7
+     - 179
+     - 90.3
+     - 12.7
      - ss_cold
    * - Common-mode output current, out of each pin
-     - 0.05 uA
+     - 0.04 uA
      - 0.09 uA
-     - 0.73 uA
+     - 0.76 uA
      - ss_cold (40 uS: ff_hot)
 
-At tt and 40 uS the same bench reads 260.3 / 260.5 fF on the inputs, 175.1 / 159.6 fF
-on the outputs, Rout = 4.90 MOhm and a gain of 198. The input capacitance does not move
+At tt and 40 uS the same bench reads 260.3 / 260.5 fF on the inputs, 190.2 / 161.6 fF
+on the outputs, Rout = 2.74 MOhm and a gain of 110. The input capacitance does not move
 with Gm, since ITUN only changes the mirrors. Most of the output capacitance is wiring in
-the drawn core. The schematic core reads 72.6 fF on each output at tt and 40 uS (the same
-run with ``--schematic``), while the extracted netlist holds 118.5 fF of wiring
-capacitance on OUTP and 97.3 fF on OUTN (scripts/net_caps.py). OUTP therefore reads 8 to
-19 fF more than OUTN. Rout falls much faster than the output currents rise. From 40 to
-80 uS it drops by a factor of 10 to 13, so at 80 uS the intrinsic gain is only 25 to 39
-over the corners.
+the drawn core: the extracted netlist holds 118.5 fF of wiring capacitance on OUTP and
+97.3 fF on OUTN (scripts/net_caps.py, before the fifth conveyor joined the output stage),
+so OUTP reads about 29 fF more than OUTN.
+
+Rout falls much faster than the output currents rise. From 40 to 80 uS it drops by a
+factor of 13 to 14 at each corner, so at 80 uS the intrinsic gain is only 12.7 to 17.9
+over the corners; an integrator built on the macro at 80 uS has a DC gain that low, and
+its Q suffers with it. Its cause is not found. The balanced output stage lowered Rout:
+before it, the same bench read 4.90 MOhm at tt and 40 uS and a gain of 24.7 at 80 uS and
+ss_cold.
 
 Gm hardly depends on the level at which the load holds the outputs. With both outputs
-0.3 V above or below VDD/2, Gm moves by at most 0.11 % at tt and ff_hot and by 0.19 % at
-ss_cold and 80 uS, where it reads 78.59 uS against 78.74 uS at VDD/2 (pins bench, same
+0.3 V above or below VDD/2, Gm moves by at most 0.12 % at tt and ff_hot and by 0.19 % at
+ss_cold and 80 uS, where it reads 78.46 uS against 78.61 uS at VDD/2 (pins bench, same
 runs).
 
 Tuning law
@@ -302,9 +302,9 @@ extraction, with the bias and tuning blocks as transistor schematics with juncti
 and estimated wire loads. signoff labels every analog row "met on the schematic",
 because healm_bias and healm_tune are not drawn yet; the core's share of each figure does
 come from its extraction. The sequencer is co-simulated in the func, gm, bw, thd, drift,
-stab and pins benches and the model's reference runs (its logic in Icarus, the cells that
-drive its pins as transistors) and is wholly transistors in the wake, ipd and iact
-benches; rows cosim_match_gm and cosim_match_ready hold the two to each other. Corners are tt (1.8 V, 27 C), ss_cold
+stab and pins benches and the model's reference runs (its logic and clock in Icarus, the
+output stages that drive its pins as transistors) and is wholly transistors in the wake,
+ipd and iact benches; rows cosim_match_gm and cosim_match_ready hold the two to each other. Corners are tt (1.8 V, 27 C), ss_cold
 (1.62 V, -40 C, R and C high) and ff_hot (1.98 V, 125 C, R and C low). The worst
 value is the one nearest its limit.
 

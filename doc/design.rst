@@ -136,13 +136,21 @@ inverter each. `make seq` synthesises it onto sky130_fd_sc_hd and writes the
 transistor netlist build/healm_seq.sp.
 
 Most benches co-simulate the sequencer instead (`make cosim`, benches/dut_cosim.sp).
-scripts/seq_cosim.py takes the same gate netlist, keeps as transistors the kit cells
-that drive the pins and the clock gate that clocks them, and runs the rest in Icarus
-through ngspice's d_cosim. CLK and PD enter through comparators at VDD/2, and the
-inputs of the kept cells leave through bridges with 0.2 ns edges, so the switch
-gates still see the real cells' drive and edges. The wake and supply-current benches
-and the sequencer's own transistor tests keep the whole netlist (benches/dut.sp),
-and the cosim_match bench runs the func deck both ways at every corner.
+scripts/seq_cosim.py takes the same gate netlist and runs all of it, every flop and
+the clock gate included, in Icarus through ngspice's d_cosim. Only what drives the
+pins stays transistors: for each flop that drives a pin, the kit inverter whose
+devices are the flop's output stage (inv_1 for the dfrtp_1 and dfrtn_1 flops), fed
+from the logic through a bridge with 0.2 ns edges; and the four clkinv_1 cells that
+make the complements, as they are. The switch gates so see a real cell's drive and
+edge. The logic makes the clock with the bench clock's period; PD enters through a
+comparator at VDD/2 and the CLK pin is left unconnected, so no clock edge enters the
+analog matrix. d_cosim hands each output on 5 ns after the logic makes it, every
+co-simulated deck steps at most 5 ns, and the logic's clock leads the bench clock by
+those 5 ns, so the pins switch when the transistor sequencer's would (notes on the
+co-simulated sequencer). The wake and supply-current benches, which include the
+clock's kick at READY and the sequencer's own current, and the sequencer's own
+transistor tests keep the whole netlist and the bench's analog clock
+(benches/dut.sp); the cosim_match bench runs the func deck both ways at every corner.
 
 .. list-table:: Sequencer timing (10 MHz clock)
    :header-rows: 1

@@ -42,7 +42,12 @@ A case that no run covers yet is named as such and stands in signoff/pending.
        (``make review-r2``, 40 uS, tt, schematic): mean 41.17 uS, sigma
        0.667 uS or 1.62 %, 39.78 to 43.05 uS, over the 1.3 % sigma budget
        (pending). Three sigma plus the 2.9 % systematic excess is 7.8 %,
-       inside the 10 % limit.
+       inside the 10 % limit. Rerun where the locked rows' worst sample sits
+       (``make review-r2``, 100 seeds at 40 uS and ff_hot, extracted core,
+       co-simulated sequencer with its clock in the logic): mean 40.86 uS, sigma
+       0.557 uS or 1.36 %, 39.81 to 42.26 uS, still over the 1.3 % budget
+       (pending). Three sigma plus the mean's 2.2 % excess is 6.3 %, inside the
+       10 % limit.
    * - R3
      - Reset referenced both follower plates to INN, so 0.5 V differential at
        release or a 0.25 V common-mode move put X at 0.20 V or the follower gate
@@ -263,6 +268,7 @@ macro as a user and a filter designer would take it.
        through d_cosim, and the cells that drive its pins and their clock gate stay
        transistors (notes on the co-simulated sequencer). The wake and supply-current
        benches keep the transistor netlist, and the drift deck stops CLK after READY.
+       M6 moved the flops and the clock into the logic.
      - Project rows cosim_match_gm and cosim_match_ready at every corner (README).
        CI's time and the CPU time of each bench are in doc/cpu.rst; the aims of 15
        minutes and 6,000 s of simulation are not met and stand in signoff/pending.
@@ -305,3 +311,43 @@ macro as a user and a filter designer would take it.
      - ``make -j2 pins-runs`` at the three corners and targets, recorded in the
        datasheet's pin small-signal table. The intrinsic gain falls to about 25 at
        80 uS, where the output resistance drops about tenfold; its cause is not found.
+       Rerun on the balanced output stage, the gain at 80 uS and ss_cold is 12.7 and
+       Rout drops 13 to 14 times from 40 to 80 uS (datasheet, pin small-signal table).
+   * - M6
+     - The co-simulated form kept the five flops that drive the pins and their clock
+       gate as transistors, so every edge of CLK, before READY and after it, cost about
+       40 time points of the whole circuit: the func deck at tt took 2,872 accepted and
+       819 rejected points and 41.7 s, about 40 % of the transistor form.
+     - CI over its time limit
+     - Every flop and the clock gate run in Icarus and the logic makes the clock; only
+       the output stages that drive the pins stay transistors (kit inverters matching
+       each flop's output stage, and the four clkinv_1 cells), and no clock edge enters
+       the analog matrix. d_cosim hands each output on 5 ns late and every co-simulated
+       deck steps at most 5 ns, so no output is made at a time point that ngspice may
+       reject (notes on the co-simulated sequencer).
+     - Project rows cosim_match_gm and cosim_match_ready at every corner (README);
+       tests/scripts/test_seq_cosim.py holds the step bound against the output delay;
+       ``make cpu-times`` and CI's time in doc/cpu.rst.
+   * - M7
+     - A checkout whose path held a capital letter broke every co-simulated bench:
+       ngspice lowercases the string parameters of XSPICE models, so d_cosim looked
+       for the compiled logic under a lowercased path that did not exist, and ``make
+       demo`` stopped with "Unable to open input file".
+     - Blocks a new user
+     - The benches load the compiled logic through a path without capitals: the build
+       folder itself when the checkout's path has none, otherwise a link under /tmp
+       named from a hash of the checkout's path (mk/seq_cosim.mk); scripts/seq_cosim.py
+       refuses a load path with capitals.
+     - tests/scripts/test_seq_cosim.py copies the sources into a folder named with
+       capitals, builds the co-simulated sequencer and runs a co-simulated deck to
+       READY (``make test``); ``make demo`` from a fresh clone in a folder with
+       capitals.
+   * - M8
+     - After the failed load of M7, one ngspice run hung asleep with no CPU time for
+       about 12 minutes, until it was killed; nothing bounded a bench's time.
+     - CI can wait without end
+     - Every bench in signoff/healm.toml that co-simulates the sequencer carries a
+       ``minutes`` bound that covers its longest corner with margin, so a run that
+       hangs fails.
+     - The bounds in signoff/healm.toml, exercised by every CI run; a hang of the
+       kind seen was not reproduced.

@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """Accepted and rejected time points of every ngspice deck that a bench ran: each deck in the
-bench's run folder is run again in its own folder with `rusage all` before its .endc, and the
-counts that ngspice prints are summed. The first run's figures are not read; the second run
+bench's run folder is run again in its own folder with `rusage all` before its last .endc (or,
+where its control section comes from an included file, in a control section of its own before
+.end), and the counts that ngspice prints are summed. The first run's figures are not read; the second run
 overwrites its data files with the same values."""
 
 import argparse
@@ -14,25 +15,25 @@ COUNTS = {"accepted": r"Accepted timepoints\s*=\s*(\d+)", "rejected": r"Rejected
 
 
 def decks(folder):
-    """Decks that a bench ran: a file ending .sp with a .control section, beside a run log."""
-    found = []
-    for path in sorted(Path(folder).rglob("*.sp")):
-        if path.stem.endswith("_timepoints"):
-            continue
-        text = path.read_text(errors="replace")
-        if re.search(r"^\.control\b", text, re.MULTILINE | re.IGNORECASE) and (path.parent / "run.log").is_file():
-            found.append(path)
-    return found
+    """Decks that a bench ran: a file ending .sp beside a run log."""
+    return [path for path in sorted(Path(folder).rglob("*.sp"))
+            if not path.stem.endswith("_timepoints") and (path.parent / "run.log").is_file()]
 
 
 def count(deck, timeout):
     text = deck.read_text(errors="replace")
     endings = list(re.finditer(r"^\.endc\b", text, re.MULTILINE | re.IGNORECASE))
-    if not endings:
-        raise RuntimeError(f"{deck}: no .endc")
-    cut = endings[-1].start()
+    if endings:
+        cut = endings[-1].start()
+        added = "rusage all\n"
+    else:
+        ends = list(re.finditer(r"^\.end\b", text, re.MULTILINE | re.IGNORECASE))
+        if not ends:
+            raise RuntimeError(f"{deck}: neither .endc nor .end")
+        cut = ends[-1].start()
+        added = ".control\nrusage all\n.endc\n"
     counted = deck.with_name(deck.stem + "_timepoints.sp")
-    counted.write_text(text[:cut] + "rusage all\n" + text[cut:])
+    counted.write_text(text[:cut] + added + text[cut:])
     ran = subprocess.run(["ngspice", "-b", counted.name], cwd=deck.parent, capture_output=True, text=True,
                          timeout=timeout)
     log = ran.stdout + ran.stderr

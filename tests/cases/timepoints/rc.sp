@@ -1,0 +1,8 @@
+RC step with its own control section
+V1 in 0 pulse(0 1 1n 1n 1n 10n 20n)
+R1 in out 1k
+C1 out 0 1p
+.control
+tran 0.1n 40n
+.endc
+.end

@@ -19,7 +19,7 @@ The datasheet (doc/datasheet.rst) gives the pins, the tuning law, the wake-up se
 
 ## Results
 
-The figures come from `signoff run signoff/healm.toml` inside `.ci/run` on a fresh clone with an empty HOME. The signal core is simulated from its drawn layout's C-only extraction (layout/healm_core.tcl) in every bench; the bias and tuning blocks are transistor schematics with junction areas and estimated wire loads, so signoff labels every analog row "met on the schematic" although the core's share of each figure comes from its extraction. The sequencer is co-simulated in the func, gm, bw, thd, drift and stab benches and the model's reference runs (its logic in Icarus through d_cosim, the kit cells that drive its pins as transistors) and is wholly transistors in the wake, ipd and iact benches; rows cosim_match_gm and cosim_match_ready hold the two forms to each other at every corner. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, R and C high) and ff_hot (1.98 V, 125 C, R and C low). The mismatch rows take 10 fixed seeds at each of the three corners, and the project row gm_40_mismatch_ff_hot_30 takes 30 at ff_hot and 40 uS. The table below is signoff's own spec table from a CI run of this circuit on a fresh clone with an empty HOME (commit f88e16b): its spec group passed all 33 items in 3093 s on 8 cores after `make -j4 test` took 169 s; the whole of CI took 58.6 minutes (3514 s), the healm run 3288 s wall and 24616 s of user time, and both configurations ended in SIGNOFF PASS.
+The figures come from `signoff run signoff/healm.toml` inside `.ci/run` on a fresh clone with an empty HOME. The signal core is simulated from its drawn layout's C-only extraction (layout/healm_core.tcl) in every bench; the bias and tuning blocks are transistor schematics with junction areas and estimated wire loads, so signoff labels every analog row "met on the schematic" although the core's share of each figure comes from its extraction. The sequencer is co-simulated in the func, gm, bw, thd, drift, stab and pins benches and the model's reference runs (its logic and clock in Icarus through d_cosim, the output stages that drive its pins as transistors) and is wholly transistors in the wake, ipd and iact benches; rows cosim_match_gm and cosim_match_ready hold the two forms to each other at every corner. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, R and C high) and ff_hot (1.98 V, 125 C, R and C low). The mismatch rows take 10 fixed seeds at each of the three corners, and the project row gm_40_mismatch_ff_hot_30 takes 30 at ff_hot and 40 uS. The table below is signoff's own spec table from a CI run of this circuit on a fresh clone with an empty HOME (commit f88e16b): its spec group passed all 33 items in 3093 s on 8 cores after `make -j4 test` took 169 s; the whole of CI took 58.6 minutes (3514 s), the healm run 3288 s wall and 24616 s of user time, and both configurations ended in SIGNOFF PASS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -74,13 +74,13 @@ On a fresh machine with the tools below, two commands do everything:
 | `make demo` | builds the sequencer's netlists and the core's layout, wakes the whole circuit through the co-simulated sequencer at tt and prints its Gm, READY time, VF2 and E |
 | `make test` | the project's tests: measurement scripts (pytest) and sequencer logic (Icarus on RTL and gates, ngspice on the transistor netlist). `.ci/run` calls it as `make -j4 test` |
 
-`make layout` draws the signal core from layout/healm_core.tcl into build/layout/, and `signoff run signoff/healm_core.toml` checks its DRC, LVS and extraction and runs the core's own row (doc/layout.rst). `make signoff` runs `signoff run signoff/healm.toml`, every bench at every corner. `make cpu-times` records the CPU time of each bench at tt. The design-review runs too long for CI are make targets whose results doc/design_review.rst records: `make review-r1` (open-loop VF2 sweep), `make review-r2` (100 mismatch seeds, sigma of Gm), `make review-r3` (50 mV differential at release, every corner) and `make review-r5` (wake-up after 50 us of SLEEP, every corner).
+`make layout` draws the signal core from layout/healm_core.tcl into build/layout/, and `signoff run signoff/healm_core.toml` checks its DRC, LVS and extraction and runs the core's own row (doc/layout.rst). `make signoff` runs `signoff run signoff/healm.toml`, every bench at every corner. `make cpu-times` records the CPU time and the accepted and rejected time points of each bench at tt (doc/cpu.rst). The design-review runs too long for CI are make targets whose results doc/design_review.rst records: `make review-r1` (open-loop VF2 sweep), `make review-r2` (100 mismatch seeds, sigma of Gm), `make review-r3` (50 mV differential at release, every corner) and `make review-r5` (wake-up after 50 us of SLEEP, every corner).
 
 Two more runs stay out of CI. `make -j3 blocks` runs the bias and tuning block benches (tests/blocks/) at the three corners and prints their figures. `make -j3 crossings` runs the gm, headroom and both block benches at the crossings of the specification's supply and temperature ranges, from benches/crossings.toml, and prints the table recorded in Crossings of the supply and temperature ranges (doc/).
 
 The real-number model (model/healm_gm.sv, doc/model.rst) is fitted at each corner by the model bench inside `signoff run`. `make model-params` runs that bench at tt and copies its parameter file to model/healm_gm_tt.params, which the sequencer's testbench reads, and `make thd-sweep` runs the model over Gm from 20 to 80 uS and input from 0.2 to 1.0 Vpp into build/model/thd_sweep.csv. `make logic-bench` runs the sequencer's testbench around the model, on the RTL and on the gate netlist, and is part of `make test`. `make flow` takes the sequencer through the stock OpenROAD flow on sky130hd (flow/), as the flow bench does inside `signoff run`.
 
-The datasheet's runs stay out of CI too. `make -j3 datasheet-runs` runs the gm, bw and wake benches that its plots and results table need, one run for each bench, corner and ITUN value, into build/datasheet/ (33 runs, 26 minutes with three at a time), and `make datasheet-plots` draws the plots in doc/datasheet/ from them. `make -j2 pins-runs` runs the pins bench at the three corners and the three Gm targets into the same folder for the datasheet's pin small-signal table (9 runs of about 9 minutes each).
+The datasheet's runs stay out of CI too. `make -j3 datasheet-runs` runs the gm, bw and wake benches that its plots and results table need, one run for each bench, corner and ITUN value, into build/datasheet/ (33 runs, 26 minutes with three at a time), and `make datasheet-plots` draws the plots in doc/datasheet/ from them. `make -j2 pins-runs` runs the pins bench at the three corners and the three Gm targets into the same folder for the datasheet's pin small-signal table (9 runs of 48 to 88 s each on the 8-core development machine, two at a time beside other simulations).
 
 ## Tools
 
@@ -114,4 +114,4 @@ The datasheet's runs stay out of CI too. `make -j3 datasheet-runs` runs the gm, 
 
 ## Status
 
-What is not met yet is listed in signoff/pending, which CI prints: the CI time against its aims of 15 minutes and 6,000 s of simulation, the 2 % aim for the systematic Gm error at the hot crossings, the design review's 100-seed sigma (make review-r2, not run at ff_hot yet), and the CPU table, which predates the output stage's balance. Every row of the specification is met in CI.
+What is not met yet is listed in signoff/pending, which CI prints: the CI time against its aims of 15 minutes and 6,000 s of simulation, the 2 % aim for the systematic Gm error at the hot crossings, and the design review's 100-seed sigma of Gm at ff_hot and 40 uS (make review-r2: 1.36 % against the 1.3 % budget). Every row of the specification is met in CI.

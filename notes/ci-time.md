@@ -56,3 +56,28 @@ glitch at RELEASE, at 1 ns Gm moved by 0.12 %. The gm deck went back to signoff'
 
 The summed user time of the signoff run (18519 s) is three times the 6,000 s aim, and most
 of it is the 119 gm runs; the whole CI took three times its 15-minute aim.
+
+## Clock inside the logic, and reltol 1e-3 where it holds
+
+Attempt 5 moved every flop and the clock gate of the co-simulated sequencer into the logic
+(notes on the co-simulated sequencer, "The clock inside the logic"). One func run at tt,
+one thread: 9.8 s of user time and 1550 accepted time points against 24.0 s and 2081 for the
+form of attempt 4.
+
+With the clock inside the logic, d_cosim hands each output on 5 ns late and every
+co-simulated deck steps at most 5 ns, so the time reversal of attempt 4 no longer depends
+on the tolerance. reltol 1e-3 was then tried in each co-simulated bench at the three corners,
+40 uS (bw at 80 uS), extracted core, against the same runs at signoff's 1e-4, and kept only
+where the two agreed within 0.02 % on Gm, 1 % on bandwidth, 0.1 dB on THD and 0.01 %
+(absolute) on drift:
+
+| Bench | Largest difference, 1e-3 against 1e-4 | Limit | Time points (tt, accepted + rejected) | Kept |
+|---|---|---|---|---|
+| gm (func deck) | 0.036 % on Gm | 0.02 % | not read | no |
+| bw | -1.3 % to -2.1 % on bandwidth | 1 % | 3306 against 3729 accepted | no |
+| thd | 0.017 dB on THD | 0.1 dB | 3644 + 173 against 4211 + 374 | yes |
+| drift | 0.0002 % on drift | 0.01 % | no fewer: the 5 ns step bound sets them | no, nothing to gain |
+
+Only the thd deck carries `.option reltol=1e-3`, with its comment naming this comparison.
+The 30 ff_hot seeds were not rerun at 1e-3, since the gm deck keeps 1e-4 and the thd bench
+runs no mismatch samples.
