@@ -13,8 +13,10 @@ VINN inn_src 0 {vdd/2}
 .control
 set num_threads=1
 save i(vdd)
-tran 1n 3u
-meas tran idd_avg avg i(vdd) from=1u to=3u
+* Five clock periods from 1 us: 1.0817 uA at ff_hot, against 1.0755 uA over the twenty
+* periods from 1 to 3 us, in half the run time (notes on CI time)
+tran 1n 1.5u
+meas tran idd_avg avg i(vdd) from=1u to=1.5u
 let idd_ua = -idd_avg * 1e6
 print idd_ua
 .endc

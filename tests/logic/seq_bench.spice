@@ -10,8 +10,8 @@ Vdd vdd 0 {supply}
 Vclk clk_source 0 pulse(0 {supply} 75n 1n 1n 49n 100n)
 Rclk clk_source clk 1k
 
-* PD falls at 1 us and rises again at 4.3 us
-Vpd pd_source 0 pwl(0 {supply} 1u {supply} 1.001u 0 4.3u 0 4.301u {supply})
+* PD falls at 0.6 us and rises again at 3.3 us
+Vpd pd_source 0 pwl(0 {supply} 0.6u {supply} 0.601u 0 3.3u 0 3.301u {supply})
 Rpd pd_source pd 1k
 
 Xseq vdd 0 clk pd bias_en bias_en_n fg_reset fg_reset_n tune tune_n plate plate_n ready healm_seq

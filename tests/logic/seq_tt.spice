@@ -7,7 +7,7 @@
 
 .control
 set num_threads=1
-tran 0.1n 4.5u 0 0.5n
+tran 0.1n 3.5u 0 0.5n
 
 * Wake timing from the PD edge
 meas tran t_pd when v(pd)=0.9 fall=1
@@ -27,9 +27,9 @@ meas tran t_plate_off when v(plate)=0.9 fall=1
 let sleep_delay_ns = (t_bias_off - t_pd_rise) * 1e9
 let plate_lead_ps = (t_tune_off - t_plate_off) * 1e12
 
-* Supply current, six clock cycles asleep and three after READY
-meas tran idd_sleep avg i(vdd) from=0.3u to=0.9u
-meas tran idd_ready avg i(vdd) from=3.9u to=4.2u
+* Supply current, four clock cycles asleep and three after READY
+meas tran idd_sleep avg i(vdd) from=0.15u to=0.55u
+meas tran idd_ready avg i(vdd) from=2.9u to=3.2u
 let idd_sleep_ua = -idd_sleep * 1e6
 let idd_ready_ua = -idd_ready * 1e6
 

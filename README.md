@@ -72,7 +72,7 @@ On a fresh machine with the tools below, two commands do everything:
 | Command | What it does |
 |---|---|
 | `make demo` | builds the sequencer's netlists and the core's layout, wakes the whole circuit through the co-simulated sequencer at tt and prints its Gm, READY time, VF2 and E |
-| `make test` | the project's tests: measurement scripts (pytest) and sequencer logic (Icarus on RTL and gates, ngspice on the transistor netlist). `.ci/run` calls it as `make -j4 test` |
+| `make test` | the project's tests: measurement scripts (pytest) and sequencer logic (Icarus on RTL and gates, ngspice on the transistor netlist). `.ci/run` calls it as `make -j4 test`, beside its sign-off runs |
 
 `make layout` draws the signal core from layout/healm_core.tcl into build/layout/, and `signoff run signoff/healm_core.toml` checks its DRC, LVS and extraction and runs the core's own row (doc/layout.rst). `make signoff` runs `signoff run signoff/healm.toml`, every bench at every corner. `make cpu-times` records the CPU time and the accepted and rejected time points of each bench at tt (doc/cpu.rst). The design-review runs too long for CI are make targets whose results doc/design_review.rst records: `make review-r1` (open-loop VF2 sweep), `make review-r2` (100 mismatch seeds, sigma of Gm), `make review-r3` (50 mV differential at release, every corner) and `make review-r5` (wake-up after 50 us of SLEEP, every corner).
 
