@@ -1,6 +1,80 @@
 CPU time of the benches
 =======================
 
+Continuous integration
+----------------------
+
+``.ci/run`` on a fresh clone with an empty HOME, 8 cores, commit 9c0f661, took 12.6 minutes
+(758 s) against the aim of 15 minutes. The ``signoff run signoff/healm.toml`` in it took 726 s
+wall and 5,104 s of user time against the aim of 6,000 s, with ``make -j4 test`` (164 s wall,
+322 s of user time) running beside it, and the healm_core run 27 s. Both configurations ended
+in SIGNOFF PASS. The run folders' times give these per-run figures, with eight simulations at
+a time:
+
+.. list-table:: Run times in that CI run
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Median per run (s)
+     - Sum (s)
+   * - gm
+     - 119
+     - 14.7
+     - 1,817
+   * - wake
+     - 9
+     - 179.7
+     - 1,657
+   * - cosim_match
+     - 3
+     - 172.1
+     - 517
+   * - iact
+     - 1
+     - 198.3
+     - 198
+   * - model
+     - 3
+     - 60.8
+     - 188
+   * - stab
+     - 3
+     - 53.8
+     - 161
+   * - drift
+     - 3
+     - 38.3
+     - 120
+   * - flow
+     - 1
+     - 95.7
+     - 96
+   * - ipd
+     - 1
+     - 85.2
+     - 85
+   * - thd
+     - 3
+     - 24.6
+     - 73
+   * - bw
+     - 3
+     - 21.0
+     - 64
+   * - func
+     - 3
+     - 15.6
+     - 47
+   * - logic
+     - 1
+     - 9.4
+     - 9
+
+The gm runs at tt took 15.1 to 18.3 s, at most 9 % of the iact run's 198 s, and the benches
+that keep the transistor sequencer (wake, iact, ipd and cosim_match, whose transistor half is
+the longer) took about half the summed run time. The attempts on the way are in the notes on CI time.
+
 Per bench at tt
 ---------------
 
@@ -16,9 +90,10 @@ every flop and the clock in Icarus, the output stages that drive the pins as tra
 except in the wake, ipd and iact benches and the transistor half of cosim_match, which keep
 its transistor netlist and the bench's analog clock.
 
-The func, gm, bw, thd, wake, drift, ipd, iact and stab rows ran four at a time beside the
+The func, gm, bw, thd, wake, drift, iact and stab rows ran four at a time beside the
 100-seed ``make review-r2`` run (four more simulations), the cosim_match and model rows two
-at a time beside the wake bench's time-point reruns; CPU times taken with eight simulations
+at a time beside the wake bench's time-point reruns, and the ipd row, after its deck was
+shortened to 1.5 us, beside six simulations of other work; CPU times taken with eight simulations
 on eight cores run slower than on an idle machine, while the time points do not move. The
 model row holds the model bench's block runs, its fit, the model in Icarus and three
 whole-circuit reference runs.
@@ -77,10 +152,10 @@ whole-circuit reference runs.
      - co-simulated
    * - ipd
      - 1
-     - 3 us
-     - 117.6
-     - 4,630
-     - 659
+     - 1.5 us
+     - 68.3
+     - 2,320
+     - 329
      - transistors
    * - iact
      - 1
@@ -111,7 +186,7 @@ whole-circuit reference runs.
      - 2,003
      - co-simulated
 
-The transistor benches now take most of the time: wake, ipd and iact are 851 s of the 1,350 s
+The transistor benches now take most of the time: wake, ipd and iact are 801 s of the 1,301 s
 above. Of cosim_match's 5,145 accepted time points, the func deck with the transistor
 sequencer takes 3,595 (the total less the co-simulated func deck's 1,550). A drift deck takes
 about 5,500 points for 23.2 us, since it steps at most 5 ns, the delay with which d_cosim hands

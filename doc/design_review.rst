@@ -270,8 +270,9 @@ macro as a user and a filter designer would take it.
        benches keep the transistor netlist, and the drift deck stops CLK after READY.
        M6 moved the flops and the clock into the logic.
      - Project rows cosim_match_gm and cosim_match_ready at every corner (README).
-       CI's time and the CPU time of each bench are in doc/cpu.rst; the aims of 15
-       minutes and 6,000 s of simulation are not met and stand in signoff/pending.
+       CI's time and the CPU time of each bench are in doc/cpu.rst: after M6, CI took
+       12.6 minutes and its healm run 5,104 s of user time, inside the aims of 15 minutes
+       and 6,000 s.
    * - M2
      - The thd bench stepped the input common mode only up. Stepped 0.1 V down, which
        the datasheet allows, THD at 40 uS and ff_hot read -55.3 dBc against -79.0 dBc

@@ -81,3 +81,31 @@ where the two agreed within 0.02 % on Gm, 1 % on bandwidth, 0.1 dB on THD and 0.
 Only the thd deck carries `.option reltol=1e-3`, with its comment naming this comparison.
 The 30 ff_hot seeds were not rerun at 1e-3, since the gm deck keeps 1e-4 and the thd bench
 runs no mismatch samples.
+
+The first CI run of attempt 5 (fresh clone, empty HOME, 8 cores, commit a48d476) passed with
+SIGNOFF PASS on both configurations but took 16.3 minutes (976 s): `make -j4 test` 118 s,
+the healm run 825 s wall and 5857 s of user time. Read from the run folders, the 119 gm runs
+took 12.4 s each (median), an iact run 269 s, the nine wake runs 2196 s together, and the
+three cosim_match runs, which start after every locked row's runs, ended the spec group 48 s
+after everything else.
+
+## Attempt 6: tests beside the sign-off
+
+| Attempt | Change | Whole CI | healm run | User time of the healm run |
+|---|---|---|---|---|
+| 5 | Clock inside the logic, thd at reltol 1e-3 | 16.3 min (976 s) | 825 s | 5857 s |
+| 6 | `make -j4 test` beside the sign-off; ipd averages five clock periods (1.0 to 1.5 us) instead of twenty; the sequencer's transistor test 1 us shorter | 12.6 min (758 s) | 726 s | 5104 s |
+
+Tried and dropped: reltol 1e-3 in the wake deck, which keeps the transistor sequencer. At tt
+and ss_cold it read the 1e-4 figures within 3 ns, but at ff_hot all three targets failed:
+settle.py found the output still moving in the final window, numerical noise at the looser
+tolerance.
+
+Attempt 6 ran on a fresh clone with an empty HOME (commit 9c0f661): SIGNOFF PASS on both
+configurations, `make -j4 test` 164 s beside the healm run, the healm_core run 27 s. The
+power-down figure reads 1.0817 uA against 1.0755 uA over the longer window. A gm run at tt
+took 14.7 s (median of the 119 gm runs 14.7 s) against 198 s for the iact run, from the run
+folders' times. Both aims, 15 minutes and 6,000 s of simulation, are met on this machine, by 16 % and 15 %.
+The margin is thin against the machine itself: a `signoff run signoff/healm.toml` of nearly
+the same decks on the development machine the day before took 2948 s of user time, half of
+attempt 5's first CI run.
