@@ -61,7 +61,7 @@ The figures come from `signoff run signoff/healm.toml` inside `.ci/run` on a fre
 
 The planted faults are caught in the same run: plate_with_tune_edge (PLATE on TUNE's edge) by logic_bench with 29 failed checks, itun_copy_missing (one ITUN copy left out) by function_tt at 30.28 uS, and replica_copy_narrow (replica B's copy drawn at three quarters) by the model's own model_gm_40_band at 32.18 uS. The model figures are the model's Gm against the whole circuit with the extracted core at the same corner (doc/model.rst).
 
-`signoff run signoff/healm_core.toml` ends in SIGNOFF PASS: DRC and LVS clean, and its row core_replica_match (replica against main pair at VF2 = VF1, extracted core) reads -0.50 % at tt, -0.15 % at ss_cold and -2.00 % at ff_hot against 3 %. Without mismatch the main pair sits within 2.5 % of ITUN / VT at the three corners (worst 20.49 uS at 20 uS and ff_hot, gm bench with --samples 0 on the final circuit). The crossings of the supply and temperature ranges (`make -j3 crossings`, extracted core) meet every Gm row, with +3.6 % at 20 uS at ss, 1.62 V, 125 C and R low the largest excess.
+`signoff run signoff/healm_core.toml` ends in SIGNOFF PASS: DRC and LVS clean, and its row core_replica_match (replica against main pair at VF2 = VF1, extracted core) reads -0.51 % at tt, -0.22 % at ss_cold and -1.99 % at ff_hot against 3 %. Without mismatch the main pair sits within 2.5 % of ITUN / VT at the three corners (worst 20.49 uS at 20 uS and ff_hot, gm bench with --samples 0 on the final circuit). The crossings of the supply and temperature ranges (`make -j3 crossings`, extracted core) meet every Gm row, with +3.6 % at 20 uS at ss, 1.62 V, 125 C and R low the largest excess.
 
 The wake-up figure reads 2.03 us in some cases (5 uA at every corner, 10 uA at tt and ff_hot), which is the READY edge: the output settles earlier, but the clock edges before and at READY kick it by a fixed 0.07 to 0.2 uA, more than 2 % of the wake bench's small signal at 20 and 40 uS. The clock is gated after READY, so nothing disturbs the output later (doc/datasheet.rst, Wake-up sequence).
 
