@@ -9,7 +9,7 @@ array set size {
     x_cascode        {20   0.5  1}
     mirror_unit      {16   0.5  1}
     mirror_cascode   {120  0.5  8}
-    gate_switch_n    {1    0.15 1}
+    gate_switch_n    {2.9  0.15 1}
     gate_switch_p    {4    0.15 1}
     reset_follower   {40   0.15 4}
     follower_switch  {1    0.15 1}
