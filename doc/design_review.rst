@@ -352,3 +352,68 @@ macro as a user and a filter designer would take it.
        hangs fails.
      - The bounds in signoff/healm.toml, exercised by every CI run; a hang of the
        kind seen was not reproduced.
+
+
+Review of the continuous-operation plan
+---------------------------------------
+
+The plan for continuous operation, with a periodic refresh of the floating gates, was
+reviewed before it was built. Only part of it is built so far: the core carries its
+switches, and the main follower gates have their own reset and a bound on their drift.
+The sequencer that drives a refresh, the tuning block's hold and the refresh rows are not
+built, and each case below that no run covers stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 25 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - R11
+     - A refresh with a live input resets MI at IB - iR, so the output zero jumps to
+       the input of that instant (Gm x 0.5 V at the input's peak).
+     - Blocks continuous operation with an input present
+     - An nfet switch at the centre of R and a matched one at the centre of the
+       replica's R/4, gated by ISO_N, drawn in the core (doc/layout.rst). With both
+       open each conveyor carries IB whatever the input.
+     - On the extracted core with a scratch deck, not committed: MI of the main P
+       conveyor read 55.73 and 46.90 uA at +0.25 and -0.25 V differential at tt with
+       the switches closed, and 51.35 and 51.28 uA with them open (every corner
+       within 0.1 uA). The row refresh_live_input is not built (pending).
+   * - R12
+     - A refresh resets FGO against the tuned VF2, so K restarts at 1.
+     - Blocks the blank and Gm-step rows
+     - CH holds VF2 while a buffer drives the FGO plates, its input switched to
+       VF1 through the reset. Not built: VF2 spans 0.26 V (ss_cold, 80 uS) to
+       1.26 V (ff_hot, 20 uS), and a unity-gain buffer of nfet_01v8 and pfet_01v8
+       that follows that whole range is still to be found (notes on the plate
+       buffer).
+     - Not built (pending).
+   * - R13
+     - The main follower gates are never reset in continuous mode, so their drift has
+       no bound; they rose 22 mV/ms at ff_hot.
+     - Budget does not close
+     - The main pair's follower gates have their own reset (ZERO), and their reset
+       switch's two drain junctions leak alike (notes on follower-gate drift).
+     - Project row follower_gate_drift at ff_hot (gate_drift bench, extracted core):
+       -0.13 mV/ms against 2 mV/ms (README). The re-zero interval, its flag and THD
+       at the end of its common-mode excursion are not built (pending).
+   * - R14
+     - Reset noise sampled at each refresh steps Gm, and a transient cannot see it.
+     - Budget does not close
+     - The Gm-step row is to be judged as the transient step plus three sigma of
+       the sampled noise. Not built. An estimate from the operating point of the
+       func stimulus at tt (schematic core, scratch probe): MO at 15.3 S/A,
+       IB = 52 uA and iR = 18 uA in the replica, so a mirror-gate error in replica A
+       moves Gm (IB / (2 iR) + 1/2) times as much as its own K. With about 49 uV rms
+       of kT/C on each 1.7 pF mirror gate, three sigma comes to about 0.7 % before any
+       transient step, over the 0.5 % row.
+     - Not built (pending).
+   * - R15
+     - Every refresh row needs 8192 clocks of simulation before its first refresh.
+     - Budget does not close
+     - A REFRESH pin starts a refresh at once.
+     - Not built (pending).
