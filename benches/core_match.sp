@@ -52,7 +52,7 @@ ceb eb 0 0.5p
 * the bias block is bench circuitry here, from its schematic
 .include ../circuits/healm_bias.sp
 xbias vdd 0 vref en enn pb nb nc pc vfol ve0 healm_bias
-xcore vdd 0 inp inn outp outn tunp tunn e eb vf1 vf2 pb nb nc pc vfol rst rstn tunen plate rst rstn vdd healm_core
+xcore vdd 0 inp inn outp outn tunp tunn e eb vf1 vf2 pb nb nc pc vfol rst rstn tunen plate healm_core
 
 .control
 set num_threads=1

@@ -1,5 +1,5 @@
 * Healm current conveyor: FG follower, flipped-voltage-follower loop, FG pfet mirror with auto-zero reset
-.subckt healm_conveyor VDD VSS IN OUT X VF1 VF2 PB NB NC PC VFOL RST RST_N ZRST ZRST_N
+.subckt healm_conveyor VDD VSS IN OUT X VF1 VF2 PB NB NC PC VFOL RST RST_N
 
 * input attenuator, 0.476 at the gate; the follower's body effect takes it to a = 0.4 at X
 XC1 IN G sky130_fd_pr__cap_mim_m3_1 w=14.14 l=14.14
@@ -60,15 +60,13 @@ XCFO VF2 FGO sky130_fd_pr__cap_mim_m3_1 w=18.71 l=18.71
 XMC OUT PCG MD VDD sky130_fd_pr__pfet_01v8 w=120 l=0.5 ad=34.8 as=34.8 pd=240.58 ps=240.58
 
 * follower FG reset to VFOL; transmission gate because VFOL sits near 1.1 V
-* It has its own reset pair, because a refresh of the mirrors must leave the main pair's
-* follower gates, which hold the input's zero, where they are.
 * At ss_cold both halves are barely on at 1.1 V, and W = 1 um left the gate 0.11 V short
 * of VFOL after the 0.4 us of RESET, so the pfet is four times wider.
 * Their drains are the only junctions on the floating gate. At 125 C the pfet's leaked
 * 33 pA in from its n-well and the nfet's 12 pA out, so the gate rose 22 mV/ms; at
 * W = 2.9 um the nfet's drain leaks what the pfet's does (notes on follower-gate drift).
-XSGN G ZRST VFOL VSS sky130_fd_pr__nfet_01v8 w=2.9 l=0.15 ad=0.841 as=0.841 pd=6.38 ps=6.38
-XSGP G ZRST_N VFOL VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSGN G RST VFOL VSS sky130_fd_pr__nfet_01v8 w=2.9 l=0.15 ad=0.841 as=0.841 pd=6.38 ps=6.38
+XSGP G RST_N VFOL VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * reset source follower closes the loop from D onto the MI gate
 * wide and starved, so node D sits as little as possible above the MI gate at ff_hot

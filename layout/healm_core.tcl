@@ -19,8 +19,6 @@ array set size {
     reset_sink       {80   4    4}
     cascode_switch   {1    0.15 1}
     plate_switch     {2    0.15 1}
-    main_switch      {20   0.15 4}
-    replica_switch   {80   0.15 16}
     k_sink           {20   1    1}
     k_cascode        {20   0.5  1}
     input_cap        {14.14 14.14}
@@ -343,13 +341,11 @@ erase *
 set pins {}
 array unset trunk_span
 
-set conveyor_ports {VDD VSS IN OUT X VF1 VF2 PB NB NC PC VFOL RST RST_N ZRST ZRST_N}
-set outer_ports {IN OUT X ZRST ZRST_N}
+set conveyor_ports {VDD VSS IN OUT X VF1 VF2 PB NB NC PC VFOL RST RST_N}
 # Quiet lines stand between signal trunks and, one empty slot away, on both sides of each
 # floating gate. The floating gates take the inner end of the band, where their tracks are
 # shortest.
-set conveyor_trunks {IN VDD OUT VSS X PB D NB MD VF1 RST ZRST PCG ZRST_N RST_N VF2 - FGO - PC \
-    - FGI - NC - G - VFOL}
+set conveyor_trunks {IN VDD OUT VSS X PB D NB MD VF1 RST PCG RST_N VF2 - FGO - PC - FGI - NC - G - VFOL}
 
 # Channels from the bottom: N drains and sources; N gates | P drains and sources;
 # P gates | capacitor row 1; capacitor row 2. Where a channel serves the rows on both sides,
@@ -360,10 +356,10 @@ channel c0 0 {PCG D1 X D SX RSD MD RSF RFD VDD FGI PC FGO VFOL G VSS}
 set n_base [expr {[channel_top c0] + 0.6}]
 set n_height [row_height {follower follower_cascode x_sink x_cascode reset_sink follower_bias sink_switch}]
 set p_height [row_height {node_d_source mirror_unit mirror_cascode gate_switch_p}]
-channel c1 [expr {$n_base + $n_height}] {ZRST RST RST_N NB NC D/gate VDD/gate G \
+channel c1 [expr {$n_base + $n_height}] {RST RST_N NB NC D/gate VDD/gate G \
     VFOL/p VDD D MID MD X OUT PCG PC}
 set p_base [expr {[channel_top c1] + 0.6}]
-channel c2 [expr {$p_base + $p_height}] {ZRST_N PB RST - FGO - PCG RST_N PC - FGI \
+channel c2 [expr {$p_base + $p_height}] {PB RST - FGO - PCG RST_N PC - FGI \
     - VF1 G VSS D IN}
 set cap1_base [expr {[channel_top c2] + 1.6}]
 set cap2_base [expr {$cap1_base + [cap_row_height {input_cap gate_cap node_d_cap control_cap}]}]
@@ -377,7 +373,7 @@ set x0 [expr {0.9 * [llength $conveyor_trunks] + 1.5}]
 # its cascode, reset sink, switches, reset follower
 set below c0
 set above c1
-set x [mos XSGN nfet gate_switch_n {G ZRST VFOL} $x0 $n_base {viagl 100}]
+set x [mos XSGN nfet gate_switch_n {G RST VFOL} $x0 $n_base {viagl 100}]
 ring_tap VSS
 set x [mos XSO nfet fg_switch {FGO RST MD} $x $n_base]
 set x [mos XSI nfet fg_switch {FGI RST RSF} $x $n_base]
@@ -407,7 +403,7 @@ set x [isolated RSF $x $fingers]
 # switches
 set below c1
 set above c2
-set x [mos XSGP pfet gate_switch_p {G ZRST_N VFOL/p} $x0 $p_base {viagl 100}]
+set x [mos XSGP pfet gate_switch_p {G RST_N VFOL/p} $x0 $p_base {viagl 100}]
 ring_tap VDD
 set x [mos XPD pfet node_d_source {D PB VDD} $x $p_base]
 foreach unit {I1 O1 O2 I2 I3 O3 O4 I4 I5 O5 O6 I6 I7 O7 O8 I8} {
@@ -435,16 +431,15 @@ set x [mim XCDO node_d_cap D FGO $x $cap2_base c3]
 set x [mim XCFO control_cap VF2 FGO [expr {$x + 1.5}] $cap2_base c3]
 set x [mim XCD loop_cap D VSS [expr {$x + 1.5}] $cap2_base c3]
 
-# Port trunks run to the cell's top edge, and all but the outer ports to its bottom edge too,
-# where the conveyor below joins them. ZRST and ZRST_N are outer ports because the main and
-# the replica conveyor of a column take different nets on them.
+# Port trunks run to the cell's top edge, and all but IN, OUT and X to its bottom edge too,
+# where the conveyor below joins them.
 set conveyor_bottom -0.5
 set conveyor_band [band $conveyor_trunks 0.5]
 route $conveyor_band
 foreach net $conveyor_ports {
     set tx [dict get $conveyor_band $net]
     lassign $trunk_span($net) y1
-    if {$net ni $outer_ports} { set y1 $conveyor_bottom }
+    if {$net ni {IN OUT X}} { set y1 $conveyor_bottom }
     vwire metal3 $tx $y1 $conveyor_top 0.4
     text $net $tx [expr {$conveyor_top - 0.3}] metal3
 }
@@ -465,16 +460,9 @@ erase *
 set pins {}
 
 # Stack from the bottom: the reference conveyor under the left column and the sink nfets under
-# the right one, channel B under the quad, the quad, channel T, the resistor array with the
-# centre switches beside it, channel A. Everything lies clear of the origin, where the
-# generators draw.
-#
-# ZERO and ZERO_N carry the release edges past every conveyor, and the release charge of the
-# floating gates follows them closely: 0.1 fF from ZERO_N to XA moved Gm by 0.05 %. So each
-# runs between quiet trunks of full height in the band (VDD, OUTP, NC), apart from the other,
-# and lies in channels T and B beside supplies, under no X track. The top conveyors tap VSS,
-# VDD and NC into channel T to make those trunks full height.
-set core_trunks {VSS XB VDD ZERO_N OUTP ZERO NC XN OUTN PLA PLB DK}
+# the right one, channel B under the quad, the quad, channel T, the resistor array. Everything
+# lies clear of the origin, where the generators draw.
+set core_trunks {VSS XB VDD XN OUTP NC OUTN PLA PLB DK}
 set left 40.0
 set band_x0 [expr {$left + $conveyor_width + 2.5}]
 set core_band [band $core_trunks $band_x0]
@@ -488,12 +476,11 @@ channel k1 [expr {$kn_base + [row_height {k_sink k_cascode plate_switch}]}] \
     {NC DK/gate TUNE_N PLATE VDD/gate VSS/gate}
 set reference_y [expr {40.0 - $conveyor_bottom}]
 channel b [expr {max($reference_y + $conveyor_top, [channel_top k1]) + 0.5}] \
-    {DK ZERO_N VDD ZERO VSS VF1 VF2 PB NB NC PC VFOL RST RST_N PLB EB XB INN OUTN XN}
+    {DK VDD VSS VF1 VF2 PB NB NC PC VFOL RST RST_N PLB EB XB INN OUTN XN}
 set quad_bottom [expr {[channel_top b] + 0.5}]
 set middle [expr {$quad_bottom + 0.5 + $conveyor_top}]
 set quad_top [expr {$middle + 0.5 + $conveyor_top}]
-channel t [expr {$quad_top + 0.5}] {INP OUTP XP PLA E RST_N RST XA VSS ZERO_N VDD ZERO \
-    NC XB XN CTP CTN RMA RMB}
+channel t [expr {$quad_top + 0.5}] {INP OUTP XP PLA E XA XB XN CT VSS}
 set r_base [expr {[channel_top t] + 0.6}]
 
 # sink nfets: the diode with its copies to the outputs beside it, replica plate switches
@@ -513,8 +500,7 @@ set x [mos XPBN nfet plate_switch {PLB VDD/gate TUNN} $x $kn_base]
 set x [mos XPBP nfet plate_switch {PLB VSS/gate TUNP} $x $kn_base]
 
 # Resistor array: dummy, R1 to R4, RA, RB, R5 to R8, dummy, one ring. Main and replica
-# share the centre. Each unit's bottom end is its stub into channel T, and the replica's
-# centre leaves RA and RB at their top ends for channel A.
+# share the centre, and each unit's bottom end is its stub into channel T.
 lassign $size(resistor) w l
 set params [dict merge [sky130::sky130_fd_pr__res_high_po_1p41_defaults] \
     [dict create w $w l $l nx 12 viagl 100]]
@@ -528,7 +514,7 @@ set pitch [expr {($cx2 - $cx1 - $w) / 11.0}]
 proc unit_x {k} { expr {$::ox + $::cx1 + $::w / 2.0 + $k * $::pitch} }
 set top_pad [expr {$oy + $cy2 - 1.0}]
 set bottom_pad [expr {$oy + $cy1 + 1.0}]
-foreach {a b} {1 2 3 4 7 8 9 10} {
+foreach {a b} {1 2 3 4 5 6 7 8 9 10} {
     hwire metal1 $top_pad [unit_x $a] [unit_x $b] 1.0
 }
 foreach {a b} {2 3 8 9} {
@@ -538,41 +524,18 @@ foreach k {0 11} {
     vwire metal1 [unit_x $k] $bottom_pad $top_pad 0.5
     pin VSS t [unit_x $k] $bottom_pad metal1
 }
-foreach {k net} {1 XP 4 CTP 5 XA 6 XB 7 CTN 10 XN} {
+foreach {k net} {1 XP 4 CT 5 XA 6 XB 7 CT 10 XN} {
     pin $net t [unit_x $k] $bottom_pad metal1
 }
 pin VSS t [expr {$ox + $rx1 + 0.085}] [expr {$oy + $ry1 + 0.5}] metal1
-pin RMA a [unit_x 5] $top_pad metal1
-pin RMB a [unit_x 6] $top_pad metal1
-
-# Centre switches right of the array, the main switch's fingers next to the replica's, every
-# finger a device of its own as in XRF. The replica's centre comes down to them on two trunks
-# between the array and the switches.
-set below t
-set above a
-set centre_trunks [dict create RMA [expr {$ox + $rx2 + 1.0}] RMB [expr {$ox + $rx2 + 1.9}]]
-set x [expr {$ox + $rx2 + 3.0}]
-set first {viagl 100}
-foreach {name role nets} {XSWM main_switch {CTP ISO_N CTN} XSWR replica_switch {RMA ISO_N RMB}} {
-    lassign $size($role) total - fingers
-    for {set k 0} {$k < $fingers} {incr k} {
-        set finger [dict create w [expr {$total / $fingers}] nf 1 {*}$first]
-        set x [mos $name nfet $role $nets $x $r_base $finger]
-        if {$first ne {}} { ring_tap VSS }
-        set first {}
-    }
-}
-channel a [expr {max($oy + $ry2, [lindex $ring 3]) + 0.6}] {RMA RMB ISO_N}
 
 # Conveyor quad: main P and N on one diagonal, replica A and B on the other. Each conveyor's
-# trunks for its outer ports end at the quad's outer edge, where the main pair's ZRST pair
-# takes ZERO and ZERO_N and the replicas' takes RST and RST_N. Replica A ties them in
-# channel T below XA, so that no reset stub crosses XA's track.
+# trunks for IN, OUT and X end at the quad's outer edge.
 set placements [list \
-    XCP 0   $left  [expr {$middle + 0.5}] {INP OUTP XP ZERO ZERO_N} \
-    XCA h   $right [expr {$middle + 0.5}] {PLA E XA RST RST_N} \
-    XCB v   $left  [expr {$middle - 0.5}] {PLB EB XB RST RST_N} \
-    XCN 180 $right [expr {$middle - 0.5}] {INN OUTN XN ZERO ZERO_N}]
+    XCP 0   $left  [expr {$middle + 0.5}] {INP OUTP XP} \
+    XCA h   $right [expr {$middle + 0.5}] {PLA E XA} \
+    XCB v   $left  [expr {$middle - 0.5}] {PLB EB XB} \
+    XCN 180 $right [expr {$middle - 0.5}] {INN OUTN XN}]
 set shared {VDD VSS VF1 VF2 PB NB NC PC VFOL RST RST_N}
 foreach {name orient x y own} $placements {
     box values [grid $x] [grid $y] [grid $x] [grid $y]
@@ -583,33 +546,29 @@ foreach {name orient x y own} $placements {
     set top_side [expr {$orient in {0 h}}]
     set edge [expr {$top_side ? $quad_top - 0.3 : $quad_bottom + 0.3}]
     set chan [expr {$top_side ? "t" : "b"}]
-    set nets [expr {$top_side ? [concat $outer_ports VSS VDD NC] : [concat $outer_ports $shared]}]
-    if {$top_side && "RST" in $own} { lappend nets RST RST_N }
+    set nets [expr {$top_side ? {IN OUT X} : [concat {IN OUT X} $shared]}]
     foreach net $nets {
-        set k [lsearch $outer_ports $net]
-        set core_net [expr {$k >= 0 ? [lindex $own $k] : $net}]
+        set core_net [expr {$net in {IN OUT X} ? [lindex $own [lsearch {IN OUT X} $net]] : $net}]
         pin $core_net $chan [expr {$x + $mx * [dict get $conveyor_band $net]}] $edge metal3
     }
 }
 
 # Reference conveyor, upright under the left column: its port trunks end at its top edge below
-# channel B. Its input sits on VSS, its output drives the sink diode DK, its X stays open, and
-# its ZRST pair joins RST and RST_N.
+# channel B. Its input sits on VSS, its output drives the sink diode DK, and its X stays open.
 box values [grid $left] [grid $reference_y] [grid $left] [grid $reference_y]
 getcell healm_conveyor 0 child 0 0 parent [grid $left] [grid $reference_y]
 identify XCQ
 select clear
 set edge [expr {$reference_y + $conveyor_top - 0.3}]
-set reference_nets {IN VSS OUT DK ZRST RST ZRST_N RST_N}
-foreach net [concat {IN OUT ZRST ZRST_N} $shared] {
-    set core_net [expr {[dict exists $reference_nets $net] ? [dict get $reference_nets $net] : $net}]
+foreach net [concat {IN OUT} $shared] {
+    set core_net [expr {$net eq "IN" ? "VSS" : ($net eq "OUT" ? "DK" : $net)}]
     pin $core_net b [expr {$left + [dict get $conveyor_band $net]}] $edge metal3
 }
 
-route [dict merge $core_band $centre_trunks]
+route $core_band
 
 set core_ports {VDD b VSS b INP t INN b OUTP t OUTN b TUNP k0 TUNN k0 E t EB b VF1 b VF2 b \
-    PB b NB b NC b PC b VFOL b RST b RST_N b TUNE_N k1 PLATE k1 ZERO b ZERO_N b ISO_N a}
+    PB b NB b NC b PC b VFOL b RST b RST_N b TUNE_N k1 PLATE k1}
 foreach {net chan} $core_ports {
     lassign $span($chan,$net) x1 x2 y
     text $net [expr {$x1 + 0.15}] $y metal2

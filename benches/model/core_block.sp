@@ -25,7 +25,7 @@ VPLATE plate_src 0 pwl(0 0 {tplate} 0 {tplate+1n} {vdd})
 RPLATE plate_src plate 100
 
 XBIAS vdd 0 vref bias_en bias_en_n pb nb nc pc vfol ve0 healm_bias
-XCORE vdd 0 inp inn outp outn tunp tunn e eb vf1 vf2 pb nb nc pc vfol rst rst_n tune_n plate rst rst_n vdd healm_core
+XCORE vdd 0 inp inn outp outn tunp tunn e eb vf1 vf2 pb nb nc pc vfol rst rst_n tune_n plate healm_core
 
 * VF1 at the tuning block's level, VF2 from the deck, both through 100 Ohm
 VVF1 vf1_src 0 {vf1_level}

@@ -61,7 +61,7 @@ The figures come from `signoff run signoff/healm.toml` inside `.ci/run` on a fre
 
 The planted faults are caught in the same run: plate_with_tune_edge (PLATE on TUNE's edge) by logic_bench with 29 failed checks, itun_copy_missing (one ITUN copy left out) by function_tt at 30.24 uS, and replica_copy_narrow (replica B's copy drawn at three quarters) by the model's own model_gm_40_band at 32.17 uS. The model figures are the model's Gm against the whole circuit with the extracted core at the same corner (doc/model.rst).
 
-`signoff run signoff/healm_core.toml` ends in SIGNOFF PASS: DRC and LVS clean, and its row core_replica_match (replica against main pair at VF2 = VF1, extracted core) reads -0.51 % at tt, -0.22 % at ss_cold and -1.99 % at ff_hot against 3 %. Without mismatch the main pair sits within 2.5 % of ITUN / VT at the three corners (worst 20.49 uS at 20 uS and ff_hot, gm bench with --samples 0 on the final circuit). The crossings of the supply and temperature ranges (`make -j3 crossings`, extracted core) meet every Gm row, with +3.6 % at 20 uS at ss, 1.62 V, 125 C and R low the largest excess.
+`signoff run signoff/healm_core.toml` ends in SIGNOFF PASS: DRC and LVS clean, and its row core_replica_match (replica against main pair at VF2 = VF1, extracted core) reads -0.50 % at tt, -0.15 % at ss_cold and -2.00 % at ff_hot against 3 %. Without mismatch the main pair sits within 2.5 % of ITUN / VT at the three corners (worst 20.49 uS at 20 uS and ff_hot, gm bench with --samples 0 on the final circuit). The crossings of the supply and temperature ranges (`make -j3 crossings`, extracted core) meet every Gm row, with +3.6 % at 20 uS at ss, 1.62 V, 125 C and R low the largest excess.
 
 The wake-up figure is 0.96 to 1.55 us over the corners and targets in that run, so Gm is within 2 % of its final value before READY rises at about 2.03 us after PD falls. The clock is gated after READY, so nothing disturbs the output later (doc/datasheet.rst, Wake-up sequence).
 
