@@ -32,16 +32,9 @@ the mirror input MI and output MO through CD. MI closes the flipped-voltage-foll
 loop and carries IB + iR, and MO copies it with gain K. R = 20 kOhm sits between
 the two X nodes as eight resistor units with a centre tap.
 
-The centre tap is an nfet switch (W = 20 um), and the replica's R/4 has one with four times
-its width at its own centre. Both are closed (ISO_N high) in every mode built so far. They
-are there for a refresh of the mirror gates with the input live: with R open each conveyor
-carries IB whatever the input, so a reset cannot store the input of that instant. At the
-centre tap the switch sees only X's common mode, so its resistance, about 0.3 % of R, does
-not move with the signal. The main pair's follower gates have a reset line of their own
-(ZERO), tied to FG_RESET for now, because they hold the input's zero and a refresh must
-leave them alone. Their reset switch is a transmission gate whose nfet (W = 2.9 um) leaks
-as much from its drain as the pfet's drain (W = 4 um) leaks in, so the gate holds within
-0.13 mV/ms at ff_hot where it rose 22 mV/ms (notes on follower-gate drift).
+The follower gates' reset switch is a transmission gate whose nfet (W = 2.9 um) leaks as
+much from its drain as the pfet's drain (W = 4 um) leaks in, so the gate holds within
+0.10 mV/ms at ff_hot where it rose 22 mV/ms (notes on follower-gate drift).
 
 Both MI and MO are eight pfet units of W = 16 um, L = 0.5 um, each behind an
 identical W = 120 um pfet cascode whose gate is PC. Eight units keep MO out of

@@ -358,10 +358,10 @@ Review of the continuous-operation plan
 ---------------------------------------
 
 The plan for continuous operation, with a periodic refresh of the floating gates, was
-reviewed before it was built. Only part of it is built so far: the core carries its
-switches, and the main follower gates have their own reset and a bound on their drift.
-The sequencer that drives a refresh, the tuning block's hold and the refresh rows are not
-built, and each case below that no run covers stands in signoff/pending.
+reviewed before it was built. Only one part of it is built so far: the follower gates'
+drift has a bound. The core's refresh switches, the sequencer that drives a refresh, the
+tuning block's hold and the refresh rows are not built, and each case below that no run
+covers stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -377,12 +377,13 @@ built, and each case below that no run covers stands in signoff/pending.
        the input of that instant (Gm x 0.5 V at the input's peak).
      - Blocks continuous operation with an input present
      - An nfet switch at the centre of R and a matched one at the centre of the
-       replica's R/4, gated by ISO_N, drawn in the core (doc/layout.rst). With both
-       open each conveyor carries IB whatever the input.
-     - On the extracted core with a scratch deck, not committed: MI of the main P
-       conveyor read 55.73 and 46.90 uA at +0.25 and -0.25 V differential at tt with
-       the switches closed, and 51.35 and 51.28 uA with them open (every corner
-       within 0.1 uA). The row refresh_live_input is not built (pending).
+       replica's R/4, opened through the reset, so that each conveyor carries IB
+       whatever the input. A first drawing worked (on the extracted core MI of the
+       main P conveyor read 51.35 and 51.28 uA at +0.25 and -0.25 V differential with
+       the switches open, against 55.73 and 46.90 uA closed, tt), but its new trunks
+       let the clock edges at READY kick the output by 4.9 %, and it was taken out
+       (notes on the core's refresh switches).
+     - Not built (pending).
    * - R12
      - A refresh resets FGO against the tuned VF2, so K restarts at 1.
      - Blocks the blank and Gm-step rows
@@ -396,10 +397,11 @@ built, and each case below that no run covers stands in signoff/pending.
      - The main follower gates are never reset in continuous mode, so their drift has
        no bound; they rose 22 mV/ms at ff_hot.
      - Budget does not close
-     - The main pair's follower gates have their own reset (ZERO), and their reset
-       switch's two drain junctions leak alike (notes on follower-gate drift).
+     - The follower gates' reset switch has its two drain junctions leak alike
+       (notes on follower-gate drift). The main pair's own reset line (ZERO) is not
+       built.
      - Project row follower_gate_drift at ff_hot (gate_drift bench, extracted core):
-       -0.13 mV/ms against 2 mV/ms (README). The re-zero interval, its flag and THD
+       -0.10 mV/ms against 2 mV/ms (README). The re-zero interval, its flag and THD
        at the end of its common-mode excursion are not built (pending).
    * - R14
      - Reset noise sampled at each refresh steps Gm, and a transient cannot see it.
