@@ -75,6 +75,10 @@ The gm runs at tt took 15.1 to 18.3 s, at most 9 % of the iact run's 198 s, and 
 that keep the transistor sequencer (wake, iact, ipd and cosim_match, whose transistor half is
 the longer) took about half the summed run time. The attempts on the way are in the notes on CI time.
 
+The CI run of commit f338329, with the row follower_gate_drift and its gate_drift bench added,
+took 12.6 minutes (756 s), the healm run 722 s wall and 4,961 s of user time, again with
+SIGNOFF PASS on both configurations.
+
 Per bench at tt
 ---------------
 

@@ -19,47 +19,48 @@ The datasheet (doc/datasheet.rst) gives the pins, the tuning law, the wake-up se
 
 ## Results
 
-The figures come from `signoff run signoff/healm.toml` inside `.ci/run` on a fresh clone with an empty HOME. The signal core is simulated from its drawn layout's C-only extraction (layout/healm_core.tcl) in every bench; the bias and tuning blocks are transistor schematics with junction areas and estimated wire loads, so signoff labels every analog row "met on the schematic" although the core's share of each figure comes from its extraction. The sequencer is co-simulated in the func, gm, bw, thd, drift, stab and pins benches and the model's reference runs (its logic and clock in Icarus through d_cosim, the output stages that drive its pins as transistors) and is wholly transistors in the wake, ipd and iact benches; rows cosim_match_gm and cosim_match_ready hold the two forms to each other at every corner. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, R and C high) and ff_hot (1.98 V, 125 C, R and C low). The mismatch rows take 10 fixed seeds at each of the three corners, and the project row gm_40_mismatch_ff_hot_30 takes 30 at ff_hot and 40 uS. The table below is signoff's own spec table from a CI run of this circuit on a fresh clone with an empty HOME (commit 9c0f661, 8-core development machine): its spec group passed all 33 items in 672 s, with `make -j4 test` running beside it (164 s); the whole of CI took 12.6 minutes (758 s), the healm run 726 s wall and 5104 s of user time, and both configurations ended in SIGNOFF PASS.
+The figures come from `signoff run signoff/healm.toml` inside `.ci/run` on a fresh clone with an empty HOME. The signal core is simulated from its drawn layout's C-only extraction (layout/healm_core.tcl) in every bench; the bias and tuning blocks are transistor schematics with junction areas and estimated wire loads, so signoff labels every analog row "met on the schematic" although the core's share of each figure comes from its extraction. The sequencer is co-simulated in the func, gm, bw, thd, drift, stab and pins benches and the model's reference runs (its logic and clock in Icarus through d_cosim, the output stages that drive its pins as transistors) and is wholly transistors in the wake, ipd and iact benches; rows cosim_match_gm and cosim_match_ready hold the two forms to each other at every corner. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, R and C high) and ff_hot (1.98 V, 125 C, R and C low). The mismatch rows take 10 fixed seeds at each of the three corners, and the project row gm_40_mismatch_ff_hot_30 takes 30 at ff_hot and 40 uS. The table below is signoff's own spec table from a CI run of this circuit on a fresh clone with an empty HOME (commit f338329, 8-core development machine): its spec group passed all 34 items in 661 s, with `make -j4 test` running beside it (151 s); the whole of CI took 12.6 minutes (756 s), the healm run 722 s wall and 4961 s of user time, and both configurations ended in SIGNOFF PASS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Whole circuit wakes, tunes and transconducts (ITUN 10 uA), typical | at least 36, at most 44 | 40.252 | uS | tt itun=10u | 40.252 | 40.252 | met on the schematic |
-| Whole circuit wakes, tunes and transconducts (ITUN 10 uA), every corner | at least 36, at most 44 | 40.844 | uS | ff_hot itun=10u | 40.108 | 40.844 | met on the schematic |
-| Untrimmed Gm at the 20 uS target (ITUN 5 uA), extracted core | at least 18, at most 22 | 20.491 | uS | ff_hot itun=5u | 20.144 | 20.491 | met on the schematic |
-| Untrimmed Gm at the 40 uS target (ITUN 10 uA), extracted core | at least 36, at most 44 | 40.844 | uS | ff_hot itun=10u | 40.108 | 40.844 | met on the schematic |
-| Untrimmed Gm at the 80 uS target (ITUN 20 uA), extracted core | at least 72, at most 88 | 78.59 | uS | ss_cold itun=20u | 78.59 | 81.308 | met on the schematic |
-| Untrimmed Gm at 20 uS over mismatch, extracted core | at least 18, at most 22 | 21.254 | uS | ff_hot itun=5u sample 7 | 18.969 | 21.254 | met on the schematic |
-| Untrimmed Gm at 40 uS over mismatch, extracted core | at least 36, at most 44 | 42.262 | uS | ff_hot itun=10u sample 7 | 37.855 | 42.262 | met on the schematic |
-| Untrimmed Gm at 80 uS over mismatch, extracted core | at least 72, at most 88 | 74.393 | uS | ss_cold itun=20u sample 2 | 74.393 | 84.026 | met on the schematic |
-| Gm -3 dB bandwidth at 80 uS, outputs held at mid-supply with 0.5 pF loads, extracted core | at least 25 | 77.793 | MHz | ff_hot itun=20u | 77.793 | 120.5 | met on the schematic |
-| Gm -3 dB bandwidth at 80 uS, stretch goal, extracted core | at least 50 | 77.793 | MHz | ff_hot itun=20u | 77.793 | 120.5 | met on the schematic (stretch) |
-| THD at 40 uS, 1 MHz, 1.0 Vpp differential input, extracted core | at most -45 | -56.144 | dBc | ff_hot itun=10u | -71.808 | -56.144 | met on the schematic |
-| THD at 40 uS, 1 MHz, 1.0 Vpp differential input, stretch goal, extracted core | at most -55 | -56.144 | dBc | ff_hot itun=10u | -71.808 | -56.144 | met on the schematic (stretch) |
-| PD release to Gm within 2 % of its final value, at each target | at most 3 | 1.5467 | us | ff_hot itun=5u | 0.96091 | 1.5467 | met on the schematic |
-| Gm drift over a 20 us active window after READY, at each target | at most 5 | 0.018862 | % | ff_hot itun=5u | 0.0010622 | 0.018862 | met on the schematic |
-| VDD current in power-down, sequencer clocked, 125 C fast corner | at most 20 | 1.0817 | uA | ff_hot | 1.0817 | 1.0817 | met on the schematic |
-| VDD current when awake at 40 uS, typical | at most 1.8 | 1.1376 | mA | tt itun=10u | 1.1376 | 1.1376 | met on the schematic |
+| Whole circuit wakes, tunes and transconducts (ITUN 10 uA), typical | at least 36, at most 44 | 40.25 | uS | tt itun=10u | 40.25 | 40.25 | met on the schematic |
+| Whole circuit wakes, tunes and transconducts (ITUN 10 uA), every corner | at least 36, at most 44 | 40.782 | uS | ff_hot itun=10u | 40.108 | 40.782 | met on the schematic |
+| Untrimmed Gm at the 20 uS target (ITUN 5 uA), extracted core | at least 18, at most 22 | 20.46 | uS | ff_hot itun=5u | 20.144 | 20.46 | met on the schematic |
+| Untrimmed Gm at the 40 uS target (ITUN 10 uA), extracted core | at least 36, at most 44 | 40.782 | uS | ff_hot itun=10u | 40.108 | 40.782 | met on the schematic |
+| Untrimmed Gm at the 80 uS target (ITUN 20 uA), extracted core | at least 72, at most 88 | 78.579 | uS | ss_cold itun=20u | 78.579 | 81.185 | met on the schematic |
+| Untrimmed Gm at 20 uS over mismatch, extracted core | at least 18, at most 22 | 21.206 | uS | ss_cold itun=5u sample 3 | 19.243 | 21.206 | met on the schematic |
+| Untrimmed Gm at 40 uS over mismatch, extracted core | at least 36, at most 44 | 42.175 | uS | ss_cold itun=10u sample 3 | 38.384 | 42.175 | met on the schematic |
+| Untrimmed Gm at 80 uS over mismatch, extracted core | at least 72, at most 88 | 75.427 | uS | ss_cold itun=20u sample 8 | 75.427 | 83.455 | met on the schematic |
+| Gm -3 dB bandwidth at 80 uS, outputs held at mid-supply with 0.5 pF loads, extracted core | at least 25 | 77.853 | MHz | ff_hot itun=20u | 77.853 | 120.54 | met on the schematic |
+| Gm -3 dB bandwidth at 80 uS, stretch goal, extracted core | at least 50 | 77.853 | MHz | ff_hot itun=20u | 77.853 | 120.54 | met on the schematic (stretch) |
+| THD at 40 uS, 1 MHz, 1.0 Vpp differential input, extracted core | at most -45 | -55.898 | dBc | ff_hot itun=10u | -71.885 | -55.898 | met on the schematic |
+| THD at 40 uS, 1 MHz, 1.0 Vpp differential input, stretch goal, extracted core | at most -55 | -55.898 | dBc | ff_hot itun=10u | -71.885 | -55.898 | met on the schematic (stretch) |
+| PD release to Gm within 2 % of its final value, at each target | at most 3 | 1.5467 | us | ff_hot itun=5u | 0.96083 | 1.5467 | met on the schematic |
+| Gm drift over a 20 us active window after READY, at each target | at most 5 | 0.018177 | % | ff_hot itun=5u | 0.0021046 | 0.018177 | met on the schematic |
+| VDD current in power-down, sequencer clocked, 125 C fast corner | at most 20 | 1.0683 | uA | ff_hot | 1.0683 | 1.0683 | met on the schematic |
+| VDD current when awake at 40 uS, typical | at most 1.8 | 1.1383 | mA | tt itun=10u | 1.1383 | 1.1383 | met on the schematic |
 | Bias loop: overshoot of IB after a 5 % VREF step | at most 10 | 0.0039872 | % | ff_hot | 0 | 0.0039872 | met on the schematic |
-| Tuning loop: overshoot of VF2 after a 10 % ITUN step at 80 uS | at most 10 | 0.043724 | % | ff_hot | 0.035404 | 0.043724 | met on the schematic |
-| Conveyor loops: overshoot of the output current after a 20 mV input step at 80 uS | at most 10 | 0.0043267 | % | ss_cold | 0.0036901 | 0.0043267 | met on the schematic |
-| Model Gm against the transistors at 20, 40 and 80 uS (worst error) | at least -3, at most 3 | 0.63227 | % | ss_cold | 0.21309 | 0.63227 | met on the schematic |
+| Tuning loop: overshoot of VF2 after a 10 % ITUN step at 80 uS | at most 10 | 0.04168 | % | ff_hot | 0.035334 | 0.04168 | met on the schematic |
+| Conveyor loops: overshoot of the output current after a 20 mV input step at 80 uS | at most 10 | 0.0042637 | % | ss_cold | 0.0037573 | 0.0042637 | met on the schematic |
+| Model Gm against the transistors at 20, 40 and 80 uS (worst error) | at least -3, at most 3 | 0.63741 | % | ss_cold | 0.21462 | 0.63741 | met on the schematic |
 | Sequencer bench around the model: failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Sequencer reset test in Icarus: unknown outputs after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Sequencer through the stock OpenROAD flow: routing and DRC violations | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Sequencer worst setup slack over slow and fast corners, 5 % derate | at least 0 | 26.927 | ns | tt | 26.927 | 26.927 | met |
 | Sequencer worst hold slack over slow and fast corners, 5 % derate | at least 0 | 0.2645 | ns | tt | 0.2645 | 0.2645 | met |
 | VFOL buffer: overshoot of VFOL after the 5 % VREF step | at most 10 | 0.0031972 | % | tt | 0 | 0.0031972 | met on the schematic |
-| VE0 buffer: overshoot of VE0 after the 5 % VREF step | at most 10 | 1.6005 | % | ff_hot | 0.67202 | 1.6005 | met on the schematic |
-| Lowest mirror floating gate from RELEASE to 0.5 us after it (main P and replica A) | at least 0 | 0.068023 | V | ss_cold itun=20u | 0.068023 | 0.92465 | met on the schematic |
-| Common-mode output current at zero input, out of each pin, extracted core | at least -2, at most 2 | 0.7285 | uA | ss_cold itun=20u | -0.64858 | 0.7285 | met on the schematic |
+| VE0 buffer: overshoot of VE0 after the 5 % VREF step | at most 10 | 1.5985 | % | ff_hot | 0.67 | 1.5985 | met on the schematic |
+| Lowest mirror floating gate from RELEASE to 0.5 us after it (main P and replica A) | at least 0 | 0.068075 | V | ss_cold itun=20u | 0.068075 | 0.92516 | met on the schematic |
+| Common-mode output current at zero input, out of each pin, extracted core | at least -2, at most 2 | 0.73809 | uA | ss_cold itun=20u | -0.64939 | 0.73809 | met on the schematic |
+| Main follower-gate drift after READY at zero input, extracted core (ITUN 10 uA) | at least -2, at most 2 | -0.1 | mV/ms | ff_hot itun=10u | -0.1 | -0.1 | met on the schematic |
 | Model Gm at ITUN 5 uA, fitted at tt | at least 18, at most 22 | 20.212 | uS | tt | 20.212 | 20.212 | met on the schematic |
 | Model Gm at ITUN 10 uA, fitted at tt | at least 36, at most 44 | 40.325 | uS | tt | 40.325 | 40.325 | met on the schematic |
-| Model Gm at ITUN 20 uA, fitted at tt | at least 72, at most 88 | 80.085 | uS | tt | 80.085 | 80.085 | met on the schematic |
-| Gm of the func deck, co-simulated sequencer against transistors (ITUN 10 uA) | at least -0.2, at most 0.2 | -0.013 | % | ss_cold itun=10u | -0.013 | -0.0055 | met on the schematic |
-| READY of the func deck, co-simulated sequencer against transistors | at least -50, at most 50 | 0.667 | ns | ff_hot itun=10u | 0.157 | 0.667 | met on the schematic |
-| Untrimmed Gm at 40 uS over 30 mismatch seeds at ff_hot, extracted core | at least 36, at most 44 | 42.262 | uS | ff_hot itun=10u sample 7 | 39.809 | 42.262 | met on the schematic |
+| Model Gm at ITUN 20 uA, fitted at tt | at least 72, at most 88 | 80.087 | uS | tt | 80.087 | 80.087 | met on the schematic |
+| Gm of the func deck, co-simulated sequencer against transistors (ITUN 10 uA) | at least -0.2, at most 0.2 | -0.0157 | % | ff_hot itun=10u | -0.0157 | -0.0075 | met on the schematic |
+| READY of the func deck, co-simulated sequencer against transistors | at least -50, at most 50 | 0.663 | ns | ff_hot itun=10u | 0.156 | 0.663 | met on the schematic |
+| Untrimmed Gm at 40 uS over 30 mismatch seeds at ff_hot, extracted core | at least 36, at most 44 | 41.973 | uS | ff_hot itun=10u sample 3 | 39.539 | 41.973 | met on the schematic |
 
-The planted faults are caught in the same run: plate_with_tune_edge (PLATE on TUNE's edge) by logic_bench with 29 failed checks, itun_copy_missing (one ITUN copy left out) by function_tt at 30.24 uS, and replica_copy_narrow (replica B's copy drawn at three quarters) by the model's own model_gm_40_band at 32.17 uS. The model figures are the model's Gm against the whole circuit with the extracted core at the same corner (doc/model.rst).
+The planted faults are caught in the same run: plate_with_tune_edge (PLATE on TUNE's edge) by logic_bench with 29 failed checks, itun_copy_missing (one ITUN copy left out) by function_tt at 30.23 uS, and replica_copy_narrow (replica B's copy drawn at three quarters) by the model's own model_gm_40_band at 32.14 uS. The model figures are the model's Gm against the whole circuit with the extracted core at the same corner (doc/model.rst).
 
 `signoff run signoff/healm_core.toml` ends in SIGNOFF PASS: DRC and LVS clean, and its row core_replica_match (replica against main pair at VF2 = VF1, extracted core) reads -0.50 % at tt, -0.15 % at ss_cold and -2.00 % at ff_hot against 3 %. Without mismatch the main pair sits within 2.5 % of ITUN / VT at the three corners (worst 20.49 uS at 20 uS and ff_hot, gm bench with --samples 0 on the final circuit). The crossings of the supply and temperature ranges (`make -j3 crossings`, extracted core) meet every Gm row, with +3.6 % at 20 uS at ss, 1.62 V, 125 C and R low the largest excess.
 
