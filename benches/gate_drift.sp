@@ -9,7 +9,7 @@ VINN inn_src 0 {vdd/2}
 .control
 set num_threads=1
 set numdgt=12
-save v(xdut.xcore.xcp_g) v(xdut.xcore.xcn_g) v(xdut.xcore.xca_g) v(xdut.xcore.xcb_g)
+save v(xdut.xcore.xcp_g) v(xdut.xcore.xcn_g) v(xdut.xcore.xca_g)
 tran 5n 33u 2.9u 5n
 
 * slope of each gate from 3 us to 33 us, in mV/ms
