@@ -290,7 +290,7 @@ macro as a user and a filter designer would take it.
      - Every make target that runs signoff on signoff/healm.toml depends on
        ``sim-inputs`` (sequencer netlists, co-simulated sequencer, core layout).
      - ``make demo`` on a fresh clone with an empty HOME: builds everything and
-       prints Gm 40.2519 uS at tt (rerun on the final circuit).
+       prints Gm 40.2501 uS at tt (rerun on the final circuit).
    * - M4
      - Each output carried about 20 uA of DC current at zero input at 40 uS (21.6 uA at
        tt), 2.2 times ITUN at every target and the same sign on both outputs, which a
@@ -341,8 +341,8 @@ macro as a user and a filter designer would take it.
        refuses a load path with capitals.
      - tests/scripts/test_seq_cosim.py copies the sources into a folder named with
        capitals, builds the co-simulated sequencer and runs a co-simulated deck to
-       READY (``make test``). ``make demo`` from a fresh clone in /tmp/CapDemo/Healm
-       with an empty HOME builds everything and prints Gm 40.2519 uS at tt.
+       READY (``make test``). ``make demo`` from a fresh clone in a mktemp folder named Healm
+       with an empty HOME builds everything and prints Gm 40.2501 uS at tt.
    * - M8
      - After the failed load of M7, one ngspice run hung asleep with no CPU time for
        about 12 minutes, until it was killed; nothing bounded a bench's time.
