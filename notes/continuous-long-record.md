@@ -10,9 +10,10 @@ what such a record costs:
 | 5 ns (as in every co-simulated deck) | 43 s of user time, extraction included | main gate drift -0.10 mV/ms, as the row reads |
 | 50 ns | failed at 0.82 us | ngspice stopped with "time reversal in Icarus Shim VPI" |
 
-The co-simulated logic keeps its clock running after READY, so d_cosim sees an event every
-50 ns, and the analog steps must stay at or below the 5 ns with which d_cosim hands on the
-logic's outputs. At 1.3 s per microsecond, one record of a full period would take about
+The 50 ns run failed during the wake-up, where the sequencer's outputs move. After READY the
+co-simulated logic keeps its clock running, so d_cosim still sees an event every 50 ns, and a
+step above the 5 ns with which d_cosim hands on the logic's outputs was not shown to work
+there either. At 1.3 s per microsecond, one record of a full period would take about
 1,100 s at ff_hot, about a fifth of CI's whole simulation budget, in one thread.
 
 Ways out, not built yet: a long record whose control lines are ideal sources at the
