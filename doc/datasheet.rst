@@ -47,8 +47,10 @@ Pins
      - Replica plates. VT = TUNP - TUNN
    * - ITUN
      - input
-     - 5 to 20 uA into the pin
-     - Sets Gm. Source impedance 1 GOhm or more
+     - 5 to 20 uA into the pin while PD is low, off while PD is high
+     - Sets Gm. Source impedance 1 GOhm or more. Held at VSS in SLEEP, where it
+       sinks the source's current, so the source must be switched off while PD is
+       high and on again when PD falls
    * - PD
      - input
      - high sleeps, low wakes
@@ -59,8 +61,9 @@ Pins
      - Free-running. The macro gates its own copy
    * - READY
      - output
-     - high when Gm has settled
-     -
+     - high after tuning
+     - Rises a fixed 13 clocks after TUNE. Gm has settled by then when the ITUN
+       source adds no capacitance of its own (Operating conditions)
 
 Pin small-signal figures
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -273,14 +276,21 @@ benches apply, and through which source impedance.
      - 0.45 V and 0.20 V (VT = 250 mV)
      - ideal sources
    * - ITUN
-     - 5 to 20 uA into the pin, source impedance 1 GOhm or more
-     - current source with 1 GOhm in parallel
+     - 5 to 20 uA into the pin while PD is low, off while PD is high, source
+       impedance 1 GOhm or more
+     - current source with 1 GOhm in parallel and no capacitance of its own, left
+       on in SLEEP
    * - CLK
      - 10 MHz
      - 1 ns edges through 50 Ohm
    * - Outputs
      - held near VDD/2, 0.5 pF each
      - VDD/2 through 50 Ohm, 0.5 pF on each pin
+
+At wake-up the ITUN current alone charges the pin from VSS, together with the gates of
+the ITUN diode and its four copies. A source that adds several picofarads to the pin
+therefore delays tuning at 5 uA, and READY, which is a fixed clock count, can then rise
+before Gm has settled.
 
 Results
 -------
@@ -402,7 +412,7 @@ value is the one nearest its limit.
      - ff_hot, 5 uA
      - extracted
      - CI
-   * - supply_power_down
+   * - supply_power_down, VDD current, the whole draw only with the ITUN source off
      - at most 20 uA
      - 1.07 uA
      - ff_hot
@@ -445,7 +455,9 @@ value is the one nearest its limit.
      - extracted
      - core
 
-Every row is met, the stretch rows too. Without mismatch Gm sits within 2.6 % of ITUN / VT at the three
+Every row is met at the three corners, the stretch rows too. At 1.62 V and 125 C the
+THD stretch goal fails with the common mode stepped down, with fast transistors and with
+slow transistors and R and C low (signoff/pending). Without mismatch Gm sits within 2.6 % of ITUN / VT at the three
 corners, and at the crossings of the supply and temperature ranges (``make -j3
 crossings``, extracted core) every Gm row is met, with 20.71 uS at 20 uS (+3.6 %) at
 ss, 1.62 V, 125 C and R low the largest excess (Crossings of the supply and
@@ -548,7 +560,8 @@ to 0.365 V against 0.325 V, the sum of the saturation voltages of the sink's two
 devices. Its current then follows X near those peaks, and the third harmonic that this
 adds sets THD with the common mode stepped down at ff_hot (notes on THD at ff_hot and
 the input common mode). That figure meets the specification's -45 dBc by 10.3 dB and the
--55 dBc stretch goal by 0.3 dB. At tt and ss_cold both directions stay below -70 dBc.
+-55 dBc stretch goal by 0.3 dB. At 1.62 V and 125 C the lower supply takes that margin,
+and the stretch goal fails there. At tt and ss_cold both directions stay below -70 dBc.
 
 Plots
 -----

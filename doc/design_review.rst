@@ -352,6 +352,13 @@ macro as a user and a filter designer would take it.
        hangs fails.
      - The bounds in signoff/healm.toml, exercised by every CI run; a hang of the
        kind seen was not reproduced.
+   * - M9
+     - The datasheet claimed the THD stretch goal at 1.62 V and 125 C, omitted that
+       ITUN sinks its source in SLEEP, and called READY settled with any ITUN
+       capacitance.
+     - Misleads a user
+     - The datasheet and README state the three conditions.
+     - Stretch miss listed in signoff/pending.
 
 
 Review of the continuous-operation plan

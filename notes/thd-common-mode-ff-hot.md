@@ -66,3 +66,12 @@ something. A higher X level costs the top, where the follower gate reaches 1.427
 up at ss_cold. A lower VDSAT in the sink needs wider devices at a lower density, with NC
 moved down to match, and costs area and the copy of the bias block's NB device. Lowering NC
 alone only moves the problem to the bottom device, as the run above shows.
+
+## At 1.62 V and 125 C
+
+The lower supply leaves the X sink less room still. Stepped down at 1.62 V and 125 C, with
+fast transistors and with slow transistors and R and C low, THD misses the -55 dBc stretch
+goal and still meets the specification's -45 dBc. The cause is the cascode above. `make -j3
+crossings` runs the gm, headroom and block benches, not the thd bench, so no project run
+records these cases. A stretch row gates nothing, so the miss stands in signoff/pending and
+the circuit is unchanged.
