@@ -49,8 +49,7 @@ Pins
      - input
      - 5 to 20 uA into the pin while PD is low, off while PD is high
      - Sets Gm. Source impedance 1 GOhm or more. Held at VSS in SLEEP, where it
-       sinks the source's current, so the source must be switched off while PD is
-       high and on again when PD falls
+       sinks the source's current
    * - PD
      - input
      - high sleeps, low wakes

@@ -357,7 +357,7 @@ macro as a user and a filter designer would take it.
        ITUN sinks its source in SLEEP, and called READY settled with any ITUN
        capacitance.
      - Misleads a user
-     - The datasheet and README state the three conditions.
+     - The datasheet states the three conditions.
      - Stretch miss listed in signoff/pending.
 
 

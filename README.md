@@ -115,4 +115,4 @@ The datasheet's runs stay out of CI too. `make -j3 datasheet-runs` runs the gm, 
 
 ## Status
 
-What is not met yet is listed in signoff/pending, which CI prints: the 2 % aim for the systematic Gm error at the hot crossings, the THD stretch goal at 1.62 V and 125 C, which fails there with the common mode stepped down (fast transistors, and slow transistors with R and C low), the design review's 100-seed sigma of Gm at ff_hot and 40 uS (make review-r2: 1.36 % against the 1.3 % budget), and continuous operation, of which only the bound on the follower gates' drift (row follower_gate_drift) is built: the cases R11 to R15 of its review and its six other rows stand there with what each still needs. Every row of the specification is met in CI. The ITUN pin sinks its source's current to VSS in SLEEP, so the source must be off while PD is high, and READY means a settled Gm only for an ITUN source that adds no capacitance of its own (datasheet, Pins and Operating conditions).
+What is not met yet is listed in signoff/pending, which CI prints: the 2 % aim for the systematic Gm error at the hot crossings, the THD stretch goal at 1.62 V and 125 C, which fails there with the common mode stepped down (fast transistors, and slow transistors with R and C low), the design review's 100-seed sigma of Gm at ff_hot and 40 uS (make review-r2: 1.36 % against the 1.3 % budget), and continuous operation, of which only the bound on the follower gates' drift (row follower_gate_drift) is built: the cases R11 to R15 of its review and its six other rows stand there with what each still needs. Every row of the specification is met in CI.
